@@ -2,10 +2,13 @@ import os
 import sys
 from pathlib import Path
 
+from gotif.calibration import held_word
 from gotif.decode import decoded
 from gotif.spice import read
+from gotif.waveform import level_at
 
 PAIR_START = 10e-6
+BITS = 4
 
 
 def main():
@@ -14,11 +17,10 @@ def main():
     wave = read(folder / "receiver.txt")
     time = wave["time"]
 
-    # word and done as the analog side sees them, just before the pair
-    before = time.searchsorted(PAIR_START)
-    word = sum(int(wave[f"v(xdut.word{bit})"][before] > vdd / 2) << bit for bit in range(4))
-    if wave["v(done)"][before] < vdd / 2:
+    # word and done as the analog side sees them over the pair
+    if level_at(time, wave["v(done)"], PAIR_START) < vdd / 2:
         sys.exit("done is low when the pair starts")
+    word = held_word(time, [wave[f"v(xdut.word{bit})"] for bit in range(BITS)], vdd, PAIR_START, time[-1])
 
     print(f"word = {word}")
     print(f"decoded = {decoded(time, wave['v(data_out)'], wave['v(clk)'], vdd, PAIR_START)}")

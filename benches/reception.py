@@ -1,15 +1,15 @@
 import argparse
-import math
 import os
 import resource
 from pathlib import Path
 
 import tuning
 from gotif import spice
-from gotif.decode import decoded, mean_current
+from gotif.decode import decoded
 from gotif.logic import RF_HZ, if_hz, search
 from gotif.oscillation import frequency
-from gotif.reception import tone_amplitude
+from gotif.reception import emf_amplitude, tone_amplitude
+from gotif.waveform import average
 
 ROOT = Path(__file__).resolve().parents[1]
 BITS = 4
@@ -74,10 +74,6 @@ wrdata reception.dat {vectors}
 """
 
 
-def emf_amplitude(dbm):
-    return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
-
-
 def spice_time(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     value = float(text[:-1]) * scale[text[-1]] if text[-1:] in scale else float(text)
@@ -119,8 +115,8 @@ def main():
     f_lo = frequency(time, wave["v(lo_ck)"], *IDLE, vdd / 2)
     ripple = tone_amplitude(time, wave["v(xdut.out_p)"] - wave["v(xdut.out_n)"], f_lo, *IDLE)
     result = decoded(time, wave["v(data_out)"], wave["v(clk)"], vdd, PAIR_START, bit_time=BIT_TIME)
-    supply = mean_current(time, -wave["i(vsupply)"], *pair)
-    blocks = {block: mean_current(time, wave[f"i(vsupply_{block})"], *pair) for block in BLOCKS}
+    supply = average(time, -wave["i(vsupply)"], *pair)
+    blocks = {block: average(time, wave[f"i(vsupply_{block})"], *pair) for block in BLOCKS}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"word = {word}")

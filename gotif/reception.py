@@ -1,8 +1,18 @@
+import math
+
 import numpy as np
 
-from gotif.waveform import covers, trace
+from gotif.waveform import MeasureError, covers, trace
 
 POINTS_PER_PERIOD = 64
+SOURCE_OHM = 50.0
+
+
+def emf_amplitude(dbm, source_ohm=SOURCE_OHM):
+    """Peak EMF of a generator behind SOURCE_OHM that makes DBM available to a matched load."""
+    if not math.isfinite(dbm) or not source_ohm > 0.0:
+        raise ValueError(f"no emf for {dbm} dBm behind {source_ohm} Ohm")
+    return 2.0 * math.sqrt(2.0 * source_ohm * 1e-3 * 10.0 ** (dbm / 10.0))
 
 
 def tone_amplitude(t, v, frequency_hz, t0, t1, points_per_period=POINTS_PER_PERIOD):
@@ -14,12 +24,12 @@ def tone_amplitude(t, v, frequency_hz, t0, t1, points_per_period=POINTS_PER_PERI
     """
     time, (values,) = trace(t, v)
     if not (np.isfinite(frequency_hz) and frequency_hz > 0.0):
-        raise ValueError(f"frequency must be positive, got {frequency_hz}")
+        raise MeasureError(f"frequency must be positive, got {frequency_hz}")
     covers(time, t0, t1)
 
     periods = int(np.floor((t1 - t0) * frequency_hz * (1 + 1e-12)))
     if periods < 1:
-        raise ValueError(f"window {t0} to {t1} s holds no whole period at {frequency_hz} Hz")
+        raise MeasureError(f"window {t0} to {t1} s holds no whole period at {frequency_hz} Hz")
     count = periods * points_per_period
     grid = t0 + np.arange(count) / (points_per_period * frequency_hz)
     samples = np.interp(grid, time, values)

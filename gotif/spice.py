@@ -16,7 +16,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name, outputs=(), timeout=3600):
+def run(deck, folder, name, outputs=()):
     """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode there and return its log.
 
     Raises SimulationError on a non-zero exit, any error line in the log,
@@ -28,10 +28,7 @@ def run(deck, folder, name, outputs=(), timeout=3600):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
 
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran longer than {timeout} s") from error
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
 
@@ -51,7 +48,7 @@ def read(path):
     """Columns of a wrdata file written with wr_vecnames set, by vector name.
 
     With wr_singlescale the scale appears once; otherwise each vector has its own
-    copy of the scale, and the first copy is kept.
+    copy of the scale. A name may repeat only on equal columns.
     """
     path = Path(path)
     if not path.is_file():
@@ -71,5 +68,7 @@ def read(path):
 
     columns = {}
     for name, column in zip(names, values.T):
-        columns.setdefault(name, column)
+        if name in columns and not np.array_equal(columns[name], column):
+            raise SimulationError(f"{path} holds two different columns named {name}")
+        columns[name] = column
     return columns

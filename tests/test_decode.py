@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from gotif.decode import decoded, mean_current, rising_edges
+from gotif.decode import decoded
+from gotif.waveform import MeasureError, average, rising_crossings
 
 VDD = 1.2
 CLOCK_PERIOD = 62.5e-9
@@ -32,7 +33,7 @@ def data(time, rise=PAIR_START + 1.5e-6, fall=PAIR_START + BIT + 1.5e-6, high=VD
 
 def test_clock_edges_are_found_at_mid_supply():
     time = grid(1e-6)
-    edges = rising_edges(time, clock(time), VDD / 2)
+    edges = rising_crossings(time, clock(time), VDD / 2)
     assert np.allclose(np.diff(edges), CLOCK_PERIOD, atol=0.15e-9)
     assert edges[0] == pytest.approx(0.5e-9, abs=0.15e-9)
 
@@ -93,15 +94,15 @@ def test_threshold_is_half_supply(supply, expected):
 
 def test_missing_input_fails():
     time = grid()
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         decoded(time, None, clock(time), VDD, PAIR_START)
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         decoded(time, data(time)[:-5], clock(time), VDD, PAIR_START)
 
 
 def test_truncated_run_fails():
     time = grid(19e-6)
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         decoded(time, data(time), clock(time), VDD, PAIR_START)
 
 
@@ -109,38 +110,38 @@ def test_garbled_input_fails():
     time = grid()
     trace = data(time)
     trace[1000] = math.nan
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         decoded(time, trace, clock(time), VDD, PAIR_START)
     stopped = clock(time)
     stopped[(time > PAIR_START + 1.7 * BIT) & (time < PAIR_START + 1.8 * BIT)] = 0.0
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         decoded(time, data(time), stopped, VDD, PAIR_START)
-    with pytest.raises(ValueError):
+    with pytest.raises(MeasureError):
         decoded(time[::-1], data(time), clock(time), VDD, PAIR_START)
 
 
-def test_mean_current_known_answer():
+def test_average_known_answer():
     time = grid(4e-6)
     current = np.where(time < 1e-6, 100e-6, 300e-6)
     # the uneven grid weights samples unequally, so a plain mean of samples is wrong here
-    assert mean_current(time, current, 0.5e-6, 2.5e-6) == pytest.approx(250e-6, rel=1e-3)
-    assert mean_current(time, current, 2e-6, 3e-6) == pytest.approx(300e-6, rel=1e-9)
+    assert average(time, current, 0.5e-6, 2.5e-6) == pytest.approx(250e-6, rel=1e-3)
+    assert average(time, current, 2e-6, 3e-6) == pytest.approx(300e-6, rel=1e-9)
 
 
-def test_mean_current_ramp_on_uneven_grid():
+def test_average_ramp_on_uneven_grid():
     time = np.array([0.0, 0.1e-6, 0.15e-6, 0.9e-6, 1.0e-6, 2.0e-6])
     current = time * 100.0
-    assert mean_current(time, current, 0.05e-6, 1.5e-6) == pytest.approx(77.5e-6, rel=1e-9)
+    assert average(time, current, 0.05e-6, 1.5e-6) == pytest.approx(77.5e-6, rel=1e-9)
 
 
-def test_mean_current_fails_on_bad_input():
+def test_average_fails_on_bad_input():
     time = grid(4e-6)
     current = np.full_like(time, 100e-6)
-    with pytest.raises(ValueError):
-        mean_current(time, current, 1e-6, 5e-6)
-    with pytest.raises(ValueError):
-        mean_current(time, current, 2e-6, 1e-6)
-    with pytest.raises(ValueError):
-        mean_current(time, None, 1e-6, 2e-6)
-    with pytest.raises(ValueError):
-        mean_current(time[:-1], current, 1e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        average(time, current, 1e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        average(time, current, 2e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        average(time, None, 1e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        average(time[:-1], current, 1e-6, 2e-6)

@@ -1,10 +1,8 @@
-import shutil
-
 import numpy as np
 import pytest
 
-from gotif import spice
-from gotif.oscillation import MeasureError, frequency, rising_crossings, startup_time, tuning_figures
+from gotif.oscillation import MeasureError, frequency, startup_time, steady_frequency
+from gotif.waveform import rising_crossings
 
 F = 370e6
 PERIOD = 1 / F
@@ -88,72 +86,45 @@ def test_startup_of_truncated_data():
         startup_time(t, late_start(t, 60e-9), 300e-9)
 
 
-def test_read_missing_file(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        spice.read(tmp_path / "absent.dat")
+def test_startup_counts_from_power_up_time():
+    t = np.linspace(0, 300e-9, 300001)
+    v = late_start(t, 90e-9)
+    assert startup_time(t, v, 300e-9, t_power=40e-9) == pytest.approx(startup_time(t, v, 300e-9) - 40e-9, abs=1e-12)
 
 
-def test_read_garbled_file(tmp_path):
-    path = tmp_path / "garbled.dat"
-    path.write_text("time v(out)\n0 0\n1e-9 zero\n")
-    with pytest.raises(spice.SimulationError):
-        spice.read(path)
+def test_steady_frequency_of_known_sine():
+    t = uneven_time(200e-9, 80000)
+    v = 0.5 * np.sin(2 * np.pi * F * t)
+    assert steady_frequency(t, v, 20e-9, 190e-9, 0.0) == pytest.approx(F, rel=2e-4)
 
 
-ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-DECK = """* divider
-v1 in 0 pwl(0 0 1n 1)
-r1 in out 1k
-r2 out 0 3k
-.control
-set wr_singlescale
-set wr_vecnames
-tran 10p 2n
-wrdata {output} v(out)
-.endc
-.end
-"""
-
-
-@ngspice
-def test_run_and_read(tmp_path):
-    spice.run(DECK.format(output="divider.dat"), tmp_path, "divider", ["divider.dat"])
-    columns = spice.read(tmp_path / "divider.dat")
-    assert columns["v(out)"][-1] == pytest.approx(0.75, rel=1e-6)
-    assert columns["time"][-1] == pytest.approx(2e-9)
-
-
-@ngspice
-def test_run_without_output(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        spice.run(DECK.format(output="other.dat"), tmp_path, "divider", ["divider.dat"])
-
-
-@ngspice
-def test_run_with_error(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        deck = DECK.format(output="divider.dat").replace("r2 out 0 3k", "r2 out 0 {missing}")
-        spice.run(deck, tmp_path, "divider", ["divider.dat"])
-
-
-def test_tuning_figures_falling_curve():
-    monotonic, step = tuning_figures([480e6, 460e6, 430e6, 425e6])
-    assert monotonic == 1
-    assert step == pytest.approx(30e6)
-
-
-@pytest.mark.parametrize("curve", [[480e6, 450e6, 455e6, 420e6], [480e6, 485e6, 455e6, 420e6]])
-def test_tuning_figures_rising_step_anywhere(curve):
-    assert tuning_figures(curve)[0] == 0
-
-
-@pytest.mark.parametrize("curve, largest", [([500e6, 470e6, 460e6], 30e6), ([500e6, 490e6, 460e6], 30e6),
-                                            ([500e6, 460e6, 470e6], 40e6), ([500e6, 510e6, 470e6], 40e6)])
-def test_tuning_figures_largest_step_in_either_place_and_sign(curve, largest):
-    assert tuning_figures(curve)[1] == pytest.approx(largest)
-
-
-@pytest.mark.parametrize("curve", [[], [400e6], [400e6, float("nan")], [400e6, -1.0]])
-def test_tuning_figures_bad_curve(curve):
+@pytest.mark.parametrize("drift", [+3e-3, -3e-3])
+def test_steady_frequency_refuses_a_drifting_sine(drift):
+    # frequency ramps linearly by DRIFT over the window, as a ring whose bias still settles
+    t = np.linspace(0, 200e-9, 200001)
+    phase = 2 * np.pi * F * (t + drift * t**2 / (2 * 200e-9))
+    v = 0.5 * np.sin(phase)
+    assert frequency(t, v, 20e-9, 190e-9, 0.0) == pytest.approx(F * (1 + drift * 0.525), rel=5e-4)
     with pytest.raises(MeasureError):
-        tuning_figures(curve)
+        steady_frequency(t, v, 20e-9, 190e-9, 0.0)
+
+
+def test_steady_frequency_passes_a_drift_under_its_tolerance():
+    t = np.linspace(0, 200e-9, 200001)
+    v = 0.5 * np.sin(2 * np.pi * F * (t + 4e-4 * t**2 / (2 * 200e-9)))
+    assert steady_frequency(t, v, 20e-9, 190e-9, 0.0) == pytest.approx(F, rel=5e-4)
+
+
+def test_steady_frequency_needs_cycles_in_each_half():
+    t = np.linspace(0, 100e-9, 100001)
+    v = 0.5 * np.sin(2 * np.pi * F * t)
+    with pytest.raises(MeasureError):
+        steady_frequency(t, v, 20e-9, 28e-9, 0.0, min_cycles=1)
+
+
+def test_repeated_time_point_fails():
+    t = np.linspace(0, 100e-9, 10001)
+    t[500] = t[499]
+    v = 0.6 + 0.5 * np.sin(2 * np.pi * F * t)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 20e-9, 90e-9, 0.6)

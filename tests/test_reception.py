@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gotif.reception import tone_amplitude
+from gotif.reception import emf_amplitude, tone_amplitude
 
 F_LO = 371.3e6
 
@@ -62,3 +62,19 @@ def test_window_shorter_than_a_period_fails():
     wave = 5e-3 * np.sin(2 * np.pi * F_LO * time)
     with pytest.raises(ValueError):
         tone_amplitude(time, wave, F_LO, 1e-6, 1e-6 + 1e-9)
+
+
+def test_emf_of_minus_50_dbm():
+    # 10 nW into 50 Ohm is 1 mV peak across the load, so 2 mV peak of emf
+    assert emf_amplitude(-50.0) == pytest.approx(2.0e-3, rel=1e-9)
+
+
+def test_emf_doubles_for_6_db():
+    assert emf_amplitude(-44.0) / emf_amplitude(-50.0) == pytest.approx(10 ** (6 / 20), rel=1e-9)
+    assert emf_amplitude(-55.0) < emf_amplitude(-50.0)
+
+
+@pytest.mark.parametrize("dbm, ohm", [(float("nan"), 50.0), (-50.0, 0.0)])
+def test_emf_of_garbled_input_fails(dbm, ohm):
+    with pytest.raises(ValueError):
+        emf_amplitude(dbm, ohm)

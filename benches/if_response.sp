@@ -1,4 +1,4 @@
-gotif if_response: IF amplifier gain and offset loop gain, driven by the mixer and loaded by the detector
+gotif if_response: IF amplifier gain and offset loop gain, driven by the mixer and loaded by the detector and comparator
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -36,11 +36,22 @@ cinject_n br_sense_n inject_n 1
 vinject_p inject_p 0 dc 0 ac 0.5
 vinject_n inject_n 0 dc 0 ac -0.5
 
-* comparator input estimate
-cdet det 0 10f
-cref ref 0 10f
-cbr_det br_det 0 10f
-cbr_ref br_ref 0 10f
+* comparators on the detector outputs, strobed as at the top level
+vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 30.25n 62.5n)
+rclock clock_source clk 50
+xcmp det ref clk data vbn vbp vdd 0 comparator
+xbr_cmp br_det br_ref clk br_data vbn vbp vdd 0 comparator
+
+* post-detection low-pass, a third detector driven in common mode
+* The inductors copy the IF output's operating point onto its inputs, and the capacitors replace
+* it by the common-mode test signal above a few hertz.
+llp_p out_p lp_p 1e6
+llp_n out_n lp_n 1e6
+clp_p lp_p lp_drive 1
+clp_n lp_n lp_drive 1
+vlp lp_drive 0 dc 0 ac 1
+xlp_det lp_p lp_n lp_det lp_ref vbn vbp vdd 0 envelope_detector
+xlp_cmp lp_det lp_ref clk lp_data vbn vbp vdd 0 comparator
 
 * wire estimates
 cw_if_p if_p 0 5f
@@ -51,22 +62,32 @@ cw_br_if_p br_if_p 0 5f
 cw_br_if_n br_if_n 0 5f
 cw_br_out_p br_out_p 0 5f
 cw_br_out_n br_out_n 0 5f
+cw_det det 0 3f
+cw_ref ref 0 3f
+cw_br_det br_det 0 3f
+cw_br_ref br_ref 0 3f
+cw_lp_det lp_det 0 3f
+cw_lp_ref lp_ref 0 3f
+cw_data data 0 5f
+cw_br_data br_data 0 5f
+cw_lp_data lp_data 0 5f
 
 .control
 set num_threads=1
 op
 let out_cm_v = (v(out_p) + v(out_n)) / 2
-let det_ref_mv = 1000 * (v(det) - v(ref))
+let threshold_mv = 1000 * (v(ref) - v(det))
 let out_offset_mv = 1000 * (v(out_p) - v(out_n))
 echo "out_cm_v = $&out_cm_v"
 echo "out_offset_mv = $&out_offset_mv"
-echo "det_ref_mv = $&det_ref_mv"
+echo "threshold_mv = $&threshold_mv"
 
 ac dec 50 10 2g
 let gain = db((v(out_p) - v(out_n)) / (v(if_p) - v(if_n)))
 let loop = -(v(br_out_p) - v(br_out_n)) / (v(br_sense_p) - v(br_sense_n))
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
+let lowpass = mag(v(lp_det))
 
 * a failed meas keeps what was there, so every figure starts from a sentinel
 let gain_min_db = -999
@@ -76,6 +97,8 @@ let highpass_khz = -999
 let loop_gain_db = -999
 let crossover_hz = -999
 let crossover_phase = -999
+let lowpass_ref = -999
+let lowpass_hz = -999
 meas ac gain_min_db min gain from=10meg to=50meg
 meas ac gain_lo_db find gain at=370meg
 meas ac gain_mid_db max gain from=1meg to=100meg
@@ -86,9 +109,13 @@ meas ac loop_gain_db find loop_db at=10
 meas ac crossover_hz when loop_db=0 cross=1
 meas ac crossover_phase find loop_phase when loop_db=0 cross=1
 let phase_margin_deg = 180 + crossover_phase
+meas ac lowpass_ref find lowpass at=1k
+let lowpass_corner = lowpass_ref / sqrt(2)
+meas ac lowpass_hz when lowpass=lowpass_corner fall=1
+let lowpass_khz = lowpass_hz / 1000
 
 * fail the run on any missing figure
-foreach figure gain_min_db gain_lo_db gain_mid_db highpass_khz loop_gain_db crossover_hz crossover_phase
+foreach figure gain_min_db gain_lo_db gain_mid_db highpass_khz loop_gain_db crossover_hz crossover_phase lowpass_ref lowpass_hz
   let value = $figure
   if value = -999
     echo "error: measurement $figure failed"
@@ -103,5 +130,6 @@ echo "highpass_khz = $&highpass_khz"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "loop_gain_db = $&loop_gain_db"
 echo "crossover_hz = $&crossover_hz"
+echo "lowpass_khz = $&lowpass_khz"
 .endc
 .end

@@ -196,3 +196,166 @@ which shortens the average step from 48 ps to about 31 ps. Gating lo_ck with
 ``done`` in a kit nor2b cell at the interface was tried on a copy of the
 receiver: after 40 minutes of CPU the run had not finished, so no saving was
 shown and the change was not kept.
+
+Mixer conversion gain
+---------------------
+
+The first mixer gave -8.9 dB at ss_hot and -6.3 dB at tt from its gate node to
+the IF outputs at a 50 MHz IF. Its second RC section (5 kOhm and 320 fF) hung
+its capacitor on the 4.65 kOhm loads and cost 5.5 dB at 50 MHz, and the
+transconductor carried only 22 uA. The transconductor now has 14 fingers of
+its replica (46 uA at tt), each 7.3 kOhm load carries one 600 fF shunt
+capacitor, and the LO filtering of the removed section is done in the IF
+amplifier. The figures below come from a transient of the mixer loaded by the
+IF amplifier and detector, with a square LO at 358 MHz from inverters of the
+LO buffer's size (80 ps edges) and a -65 dBm tone at 408 MHz through the
+match. The LO column is the 358 MHz component at the IF output with no tone.
+
+=======  ===============  =====================
+corner   conversion gain  LO at the IF output
+=======  ===============  =====================
+tt       +1.97 dB         9.2 mV
+ss_cold  -0.44 dB         3.7 mV
+ss_hot   -0.31 dB         3.8 mV
+ff_cold  +4.05 dB         21.7 mV
+ff_hot   +3.69 dB         19.9 mV
+=======  ===============  =====================
+
+Bleed against the transconductor
+--------------------------------
+
+With the bleed mirrored from vbp and the transconductor from its own replica,
+the switch pair carried 6.5 uA at ss_cold and 20 uA at ff_hot (operating
+point of a 16-finger transconductor with a 7-unit bleed). The transconductor
+ran at 17 to 19.5 times its replica's current, because its drain sits 0.15 to
+0.3 V above the replica's, and the bleed did not follow. The bleed now mirrors
+two fingers of the same replica through a PMOS diode of its own, and the
+switches carry 15 to 16% of the transconductor current at every corner.
+
+Mirror fingers of the mixer
+---------------------------
+
+The first transconductor had 0.875 um fingers against its 1 um replica and
+carried 22.4 uA instead of 17.5 uA at tt, and the first bleed had 5 um fingers
+against the 6 um PMOS unit. Both are now whole fingers of their units (M1 and
+M7 of the replica, M4 of the bleed diode M8).
+
+Miller capacitance in the IF stages
+-----------------------------------
+
+The first IF amplifier fell 6.6 dB from its mid-band to 50 MHz (54.3 and 47.7
+dB at tt, ``if_response``), with stage poles of 79 to 149 MHz in an AC run of
+the amplifier alone. A 4 um, 0.25 um input device has 2.9 fF from gate to
+drain against 7.4 fF of gate capacitance, so each stage input was dominated
+by its gate-drain capacitance times the stage gain. Cross-coupled cap_cmim capacitors of about that size,
+from each input to the opposite output, now cancel most of it. The band falls
+1.6 dB from mid-band to 50 MHz at tt (53.1 and 51.5 dB), and the LO is taken
+off by a differential capacitor across the stage 1 outputs and the RC
+sections after stages 2 and 3. Gain at 370 MHz is -4.6 to 7.8 dB over the
+corners, against 7.9 to 14.7 dB before.
+
+IF gain over temperature
+------------------------
+
+The IF gain from 10 to 50 MHz is lowest at ff_hot (48.4 dB) and highest at
+ss_cold (53.8 dB) in ``if_response``. In weak inversion gm·R holds over the
+corners, but the 0.25 um pairs have an output conductance of 1.4 to 1.8 times
+their current per volt, and since I·R rises with T their own output
+resistance loads each stage harder when hot.
+The low thresholds of the fast corners also leave the pairs with 0.23 to 0.3
+V across them, which raises that conductance further. A resistor on top of
+the stage 1 loads and a lower mixer common mode raised ff_hot by 1.2 dB.
+Level shifts through the RC resistors (iref/2 sinks) took ss_hot from 48.9
+to 46.5 dB, because the stage tails ran out of headroom, and were not kept.
+
+Threshold over temperature
+--------------------------
+
+A threshold of iref/8 into an rppd rises with T (41.0 mV at ss_cold, 53.8 mV
+at ss_hot and 58.7 mV at ff_hot, ``if_response``). A Vgs/R current taken as
+the difference of a PMOS copy and an NMOS copy of a diode with a parallel
+resistor gave 12.8 mV at ff_cold, because the copy sat 0.36 V higher in drain
+voltage than its diode and carried 19% more current. A tap on a resistor
+across a diode's Vgs followed the PTAT current as long as the divider drew
+most of the diode current (12 nA were left in the diode at ss_cold with iref/4
+fed in). Now iref/2 flows through a wide diode on the replica node, a divider
+of 540 um and 56 um of rppd taps about a tenth of its Vgs, and iref/8 adds a
+PTAT part at the tap. The threshold falls slightly with temperature.
+
+=======  ==============  ================
+corner   threshold       low-pass corner
+=======  ==============  ================
+tt       45.77 mV        311.8 kHz
+ss_cold  46.96 mV        293.9 kHz
+ss_hot   46.18 mV        291.9 kHz
+ff_cold  44.89 mV        334.9 kHz
+ff_hot   43.97 mV        334.9 kHz
+=======  ==============  ================
+
+Both columns are from ``signoff sim signoff/gotif.toml if_response --corner
+X --samples 0`` at each corner.
+
+Post-detection low-pass over the corners
+----------------------------------------
+
+rppd and cap_cmim both move by about 10% with the corner and in the same
+direction, so the first rppd and cap_cmim low-pass spanned 243 kHz (ss_hot)
+to 368 kHz (ff_cold), a ratio of 1.5 against the 1.4 of the 250 to 350 kHz
+window (AC of the detector driven in common mode). The low-pass capacitors
+are now PMOS gate capacitors to vdd, whose oxide moves by 4% against the
+resistors, which gives the column above. Their gate current reaches 15 nA per
+100 um² at ff_hot and is alike on det and ref.
+
+Comparator offset
+-----------------
+
+The comparator was run with the kit's MOS mismatch models
+(``mos_tt_mismatch`` and ``mos_ss_mismatch``, seeds 1 to 20), ref held at the detector's idle
+level and det ramped by 40 mV over 10 us, a resolution of 0.25 mV per clock.
+The trip point was 1.03 mV mean and 1.85 mV sigma at tt and 0.95 mV and 1.85
+mV at ss_cold, so mean plus three sigma is 6.6 mV against a third of the
+smallest threshold (14.7 mV at ff_hot). At ss_cold the comparator does not
+resolve with both inputs at 0.6 V. The detector idles at 0.40 V there, and
+ref does not move with the signal.
+
+Detector step against input level
+---------------------------------
+
+The step is det - ref in the last 0.4 us of a 3.5 us tone minus its value in
+the 0.4 us before the first tone, with the levels stepped in one transient
+from -75 to -50 dBm after 1.5 us of idle. The chain is the mixer, IF
+amplifier, detector and comparator with a 16 MHz clock through 50 Ohm, the
+square LO above, and the tone through the match, noise-free. The ss runs of
+this sequence stopped at 15.37 and 15.42 us with a time step too small, so
+their -50 dBm figures are averaged up to that point, and a separate 5 us run
+at ss_hot and -50 dBm gave 154.3 mV.
+
+=======  ======  ========  ========  ========  ========  =========
+corner   IF      -75 dBm   -65 dBm   -55 dBm   -50 dBm   threshold
+=======  ======  ========  ========  ========  ========  =========
+tt       50 MHz  19.2 mV   84.4 mV   147.0 mV  156.4 mV  45.2 mV
+ss_hot   50 MHz  8.0 mV    51.6 mV   133.4 mV  154.6 mV  45.6 mV
+ss_cold  50 MHz  21.4 mV   80.0 mV   124.3 mV  131.8 mV  46.4 mV
+ss_hot   30 MHz                      176.3 mV            45.6 mV
+ss_hot   10 MHz                      215.8 mV            45.6 mV
+ss_cold  30 MHz                      152.7 mV            46.3 mV
+ss_cold  10 MHz                      184.9 mV            46.4 mV
+=======  ======  ========  ========  ========  ========  =========
+
+The threshold column is ref - det while idle with the LO running. At -55 dBm
+the step is 2.7 to 4.7 times the threshold, and the comparator decided 0 at
+-75 dBm and 1 from -65 dBm up at all three corners. The reception bench
+(``signoff sim signoff/gotif.toml reception --corner X --samples 0``) decoded
+the -50 dBm pair at tt, ss_hot and ff_cold with 6.7, 2.6 and 16.4 mV of LO at
+the IF output, and ``reception_strong`` decoded the -30 dBm pair at tt.
+
+IF output noise
+---------------
+
+The flatter band and the higher mixer gain raised the IF output noise
+estimate (``.noise`` with both LO gates held at vdd, 100 kHz to 2 GHz) to
+63.4 mV rms at tt, 75.0 mV at ss_cold and 63.8 mV at ff_cold, against 64 and
+72 mV before and the 60 mV of the level plan, so that budget is still not
+met. ss_cold is the highest-gain corner. Most of the noise comes from the
+stage 1 pair and its loads and from the mixer loads, and a quarter of its
+power lies below 10 MHz, inside the offset loop's passband.

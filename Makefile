@@ -41,3 +41,7 @@ receiver: all
 .PHONY: drift
 drift: all
 	signoff sim signoff/gotif.toml drift --corner tt --samples 0
+
+.PHONY: crossings
+crossings: all
+	python3 benches/crossings.py

@@ -7,8 +7,8 @@ import tuning
 from gotif import spice
 from gotif.decode import decoded
 from gotif.logic import RF_HZ, if_hz, search
-from gotif.oscillation import frequency
-from gotif.reception import emf_amplitude, tone_amplitude
+from gotif.oscillation import frequency, startup_time
+from gotif.reception import detector_levels, edge_word, emf_amplitude, tone_amplitude
 from gotif.waveform import average
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +17,10 @@ IDLE = (1e-6, 3e-6)
 PAIR_START = 3e-6
 BIT_TIME = 5e-6
 STOP = PAIR_START + 2 * BIT_TIME + 50e-9
+LATE_ONE = (PAIR_START + 0.8 * BIT_TIME, PAIR_START + BIT_TIME)
+STARTUP_TAIL = 200e-9
+IF_LOW = 10e6
+IF_HIGH = 50e6
 BLOCKS = {
     "bias": "vdd_bias",
     "mixer": "vdd_mix",
@@ -87,7 +91,7 @@ def receiver_deck(word, dbm, step=50e-12):
     word_cells = "\n".join(f"xword{bit} word{bit} {'vdd' if word >> bit & 1 else 0} vdd 0 sg13g2_buf_1" for bit in range(BITS))
     word_wires = "\n".join(f"cw_word{bit} word{bit} 0 5f" for bit in range(BITS))
     currents = " ".join(f"i(vsupply_{block})" for block in BLOCKS)
-    vectors = f"v(data_out) v(clk) v(lo_ck) v(xdut.out_p) v(xdut.out_n) i(vsupply) {currents}"
+    vectors = f"v(data_out) v(clk) v(lo_ck) v(xdut.out_p) v(xdut.out_n) v(xdut.det) v(xdut.ref) i(vsupply) {currents}"
     return DECK.format(
         dbm=dbm, word=word, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         cells=tuning.STANDARD_CELLS, root=ROOT, meters=meters, word_cells=word_cells, word_wires=word_wires,
@@ -100,12 +104,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dbm", type=float, default=-50.0, help="available input power of the pair")
     parser.add_argument("--max-step", type=spice_time, default=50e-12, help="largest transient step, for example 25p")
+    parser.add_argument("--word", choices=("search", "edge"), default="search",
+                        help="the word the search finds, or the one whose IF lies nearest the top of the band")
     options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     frequencies = tuning.word_frequencies(folder)
-    word = search(frequencies)
+    word = search(frequencies) if options.word == "search" else edge_word(frequencies, RF_HZ, IF_LOW, IF_HIGH)
 
     spice.run(receiver_deck(word, options.dbm, options.max_step), folder, "reception", ["reception.dat"])
     wave = spice.read(folder / "reception.dat")
@@ -113,6 +119,8 @@ def main():
     pair = (PAIR_START, PAIR_START + 2 * BIT_TIME)
 
     f_lo = frequency(time, wave["v(lo_ck)"], *IDLE, vdd / 2)
+    startup = startup_time(time, wave["v(lo_ck)"], IDLE[0], tail=STARTUP_TAIL)
+    threshold, step = detector_levels(time, wave["v(xdut.det)"], wave["v(xdut.ref)"], IDLE, LATE_ONE)
     ripple = tone_amplitude(time, wave["v(xdut.out_p)"] - wave["v(xdut.out_n)"], f_lo, *IDLE)
     result = decoded(time, wave["v(data_out)"], wave["v(clk)"], vdd, PAIR_START, bit_time=BIT_TIME)
     supply = average(time, -wave["i(vsupply)"], *pair)
@@ -127,6 +135,9 @@ def main():
     print(f"f_lo_mhz = {f_lo / 1e6:.3f}")
     print(f"if_mhz = {if_hz(f_lo) / 1e6:.3f}")
     print(f"lo_ripple_mv = {ripple * 1e3:.3f}")
+    print(f"startup_ns = {startup * 1e9:.2f}")
+    print(f"threshold_mv = {threshold * 1e3:.2f}")
+    print(f"step_mv = {step * 1e3:.2f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from gotif.waveform import MeasureError, covers, trace
+from gotif.waveform import MeasureError, average, covers, trace
 
 POINTS_PER_PERIOD = 64
 SOURCE_OHM = 50.0
@@ -35,3 +35,25 @@ def tone_amplitude(t, v, frequency_hz, t0, t1, points_per_period=POINTS_PER_PERI
     samples = np.interp(grid, time, values)
     phasor = np.mean(samples * np.exp(-2j * np.pi * frequency_hz * (grid - t0)))
     return float(2.0 * np.abs(phasor))
+
+
+def detector_levels(t, det, ref, idle, one):
+    """Threshold and step of the detector, in volts, from its outputs with no signal and late in a '1'.
+
+    The threshold is how far det sits below ref with no signal (the IDLE window), and
+    the step is how far det - ref rises from there to the ONE window.
+    """
+    time, (detector, replica) = trace(t, det, ref)
+    difference = detector - replica
+    idle_level = average(time, difference, *idle)
+    one_level = average(time, difference, *one)
+    return -idle_level, one_level - idle_level
+
+
+def edge_word(frequencies_hz, rf_hz, low_hz, high_hz):
+    """The word whose IF lies nearest HIGH_HZ while inside LOW_HZ to HIGH_HZ."""
+    intermediate = [abs(rf_hz - float(value)) for value in frequencies_hz]
+    inside = [word for word, value in enumerate(intermediate) if low_hz <= value <= high_hz]
+    if not inside:
+        raise MeasureError(f"no word puts the IF between {low_hz / 1e6:g} and {high_hz / 1e6:g} MHz")
+    return max(inside, key=lambda word: intermediate[word])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gotif.reception import emf_amplitude, tone_amplitude
+from gotif.reception import detector_levels, edge_word, emf_amplitude, tone_amplitude
 
 F_LO = 371.3e6
 
@@ -78,3 +78,46 @@ def test_emf_doubles_for_6_db():
 def test_emf_of_garbled_input_fails(dbm, ohm):
     with pytest.raises(ValueError):
         emf_amplitude(dbm, ohm)
+
+
+def detector_trace(threshold, step):
+    time = np.linspace(0.0, 13e-6, 13001)
+    det = 0.60 - threshold + np.where((time >= 3e-6) & (time < 8e-6), step * (1 - np.exp(-(time - 3e-6) / 0.5e-6)), 0.0)
+    ref = np.full_like(time, 0.60)
+    return time, det, ref
+
+
+@pytest.mark.parametrize("threshold, step", [(0.045, 0.120), (0.050, 0.030)])
+def test_detector_levels_known_answer(threshold, step):
+    time, det, ref = detector_trace(threshold, step)
+    measured = detector_levels(time, det, ref, (1e-6, 3e-6), (7e-6, 8e-6))
+    assert measured == (pytest.approx(threshold, abs=1e-9), pytest.approx(step, rel=1e-3))
+
+
+def test_detector_levels_swapped_outputs():
+    time, det, ref = detector_trace(0.045, 0.120)
+    threshold, step = detector_levels(time, ref, det, (1e-6, 3e-6), (7e-6, 8e-6))
+    assert threshold == pytest.approx(-0.045, abs=1e-9)
+    assert step < 0
+
+
+def test_detector_levels_of_a_short_run():
+    time, det, ref = detector_trace(0.045, 0.120)
+    keep = time < 7.5e-6
+    with pytest.raises(ValueError):
+        detector_levels(time[keep], det[keep], ref[keep], (1e-6, 3e-6), (7e-6, 8e-6))
+
+
+def test_edge_word_picks_the_highest_if_in_band():
+    bank = [395e6, 380e6, 366e6, 355e6, 343e6]
+    assert edge_word(bank, 408e6, 10e6, 50e6) == 2
+    assert edge_word(bank[::-1], 408e6, 10e6, 50e6) == 2
+
+
+def test_edge_word_with_an_lo_above_the_rf():
+    assert edge_word([470e6, 452e6, 445e6], 408e6, 10e6, 50e6) == 1
+
+
+def test_edge_word_out_of_band_fails():
+    with pytest.raises(ValueError):
+        edge_word([500e6, 470e6, 300e6], 408e6, 10e6, 50e6)

@@ -1,7 +1,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := bias mixer oscillator if_amplifier envelope_detector comparator
+CELLS := bias mixer oscillator prescaler if_amplifier envelope_detector comparator
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 

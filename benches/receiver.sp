@@ -4,7 +4,7 @@ gotif receiver from power-up: reset, search with the logic in the loop, then a 1
 .include benches/rf_match.spice
 
 .param prf_dbm=-50
-.param pair_start=10u
+.param pair_start=8.2u
 .param bit=5u
 
 * supply, reference and clock
@@ -22,20 +22,23 @@ brf rf_emf 0 v = {2*sqrt(2*50*1e-3*pwr(10, prf_dbm/10))} * v(envelope) * sin(2*3
 xmatch rf_emf rf_in 0 rf_match
 
 xdut rf_in iref clk rst_n data_out done vdd 0
-+ d_clk d_rst_n d_lo_ck d_word0 d_word1 d_word2 d_word3 d_done gotif
++ d_clk d_rst_n d_lo_div d_word0 d_word1 d_word2 d_word3 d_done d_enable gotif
 cload_data data_out 0 10f
 cload_done done 0 10f
 
 * calibration logic in icarus
-acalibration [d_clk d_rst_n d_lo_ck] [d_word3 d_word2 d_word1 d_word0 d_done] calibration_logic
+acalibration [d_clk d_rst_n d_lo_div] [d_word3 d_word2 d_word1 d_word0 d_done d_enable] calibration_logic
 .model calibration_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration.vvp"] delay=100p
 
-.save v(data_out) v(clk) v(done) i(vsupply) v(xdut.word0) v(xdut.word1) v(xdut.word2) v(xdut.word3) v(xdut.lo_ck)
+.save v(data_out) v(clk) v(rst_n) v(done) v(xdut.word0) v(xdut.word1) v(xdut.word2) v(xdut.word3)
++ v(xdut.xcore.lo_ck)
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 50p 20u 0 50p
-wrdata receiver.txt v(data_out) v(clk) v(done) i(vsupply) v(xdut.word0) v(xdut.word1) v(xdut.word2) v(xdut.word3)
+option xtrtol=7
+tran 50p 18.3u 0 50p
+rusage time
+wrdata receiver.txt v(data_out) v(clk) v(rst_n) v(done) v(xdut.word0) v(xdut.word1) v(xdut.word2) v(xdut.word3) v(xdut.xcore.lo_ck)
 .endc
 .end

@@ -196,3 +196,97 @@ which shortens the average step from 48 ps to about 31 ps. Gating lo_ck with
 ``done`` in a kit nor2b cell at the interface was tried on a copy of the
 receiver: after 40 minutes of CPU the run had not finished, so no saving was
 shown and the change was not kept.
+
+Prescaler device widths
+-----------------------
+
+The prescaler was first drawn with its gate and its first divider at about
+twice the minimum width. Driven through a 0.6/0.3 um inverter, like the
+oscillator's LO buffer, by a chirp from 300 MHz to 3.5 GHz in 350 ns, it
+divided by 8 up to 1894 MHz at ss_cold and drew 10.0 uA at a 420 MHz LO. With
+minimum devices it divided up to 2080 MHz and drew 6.9 uA, since the wider
+devices mostly loaded their own nodes. Minimum devices were kept, except the
+output stage, which is twice the minimum for the wire and the logic's input
+buffer. Both figures are from a private chirp deck of the prescaler alone.
+
+Division count across the divider's delay
+-----------------------------------------
+
+The first division check counted LO edges between consecutive LO/8 edges. At
+ss_cold it read 9 in one period near 1073 MHz and stopped there, although the
+divider was still right. The delay from an LO edge to the LO/8 edge had grown
+past one LO period, which moves one LO edge into the previous LO/8 period. The
+LO's edge index is now interpolated at each LO/8 edge, and a period counts as
+a division by 8 when it spans 8 ± 0.25 LO cycles. The same run then divided
+correctly up to 2040 MHz, the top of its chirp.
+
+Power-up edges of the prescaler test copy
+-----------------------------------------
+
+The first calibration run at tt failed its post script with no LO/8 period
+of the test copy divided by 8. The copy's clock and output each cross mid-supply
+once while the supply ramps, about 50 and 65 ns after power-up, and that pair
+was taken as the first period. Only edges after the chirp starts (1 us) are
+counted now, and the same waveforms give 2060 MHz.
+
+IF at the fast, hot, low-supply crossing
+----------------------------------------
+
+``signoff sim signoff/gotif.toml calibration --corner ff_hot --at vdd=1.08``
+ended the search on word 15 with the LO at 405.7 MHz, an IF of 2.3 MHz,
+outside the band of 10 to 50 MHz. The ring ran at 620.6 MHz while word 0 was
+held before the first trial, so the bank covers too small a part of the ring's
+spread at that crossing. The fix belongs to the oscillator's spread and was
+not made here. The prescaler
+divided by exactly 8 through the whole search there, 620.6 MHz included, and
+its test copy up to 2066 MHz.
+
+Simulation time of the calibration bench
+----------------------------------------
+
+With lo_div in place of lo_ck on the bridge and ``option xtrtol=7``, the
+calibration bench took 839 s of CPU at tt (777 to 1261 s over the five
+corners) against the 5 minutes of the CPU budget. The 50 ps maximum step now
+sets the step (184177 points for 9 us), and each point costs about four
+Newton iterations of 226 transistors. The prescaler test copy with its driver
+and load is 15% of that (164.8 against 192.9 s for the first 2 us at tt).
+Three attempts were run at tt with the same word (6) and settling time
+(7.363 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - CPU
+     - IF
+   * - gear, 50 ps maximum step
+     - 839 s
+     - 31.00 MHz
+   * - trapezoidal, 50 ps
+     - 802 s
+     - 30.20 MHz
+   * - gear, 100 ps
+     - 840 s
+     - 32.22 MHz
+
+Trapezoidal integration took 844 and 972 s at ss_cold and ff_hot against 777
+and 1032 s with gear, with the same words and settling times and the IF
+within 0.92 MHz, so it gives no saving and gear was kept. In a 2 us cut at
+tt a 100 ps step gave 35% fewer points but only 7% less CPU, and in a 0.9 us
+cut 3307 of its 14792 steps were rejected. With trapezoidal integration a
+100 ps step no longer resolved the top of the 2.1 GHz chirp, so the test copy
+failed its check. The budget is not met, and 777 s at ss_cold is the
+best figure.
+
+Simulation time of the receiver
+-------------------------------
+
+The receiver from reset, with the pair from 8.2 to 18.2 us, took 1837 s of
+CPU at tt with gear and a 50 ps maximum step, against the 25 minutes of the
+CPU budget. Trapezoidal integration took 2224 s and a 100 ps step 1890 s,
+with the same word (6), settling time (7.363 us) and decision (1), and the IF
+at 29.92 and 32.29 MHz against 30.92 MHz. Gear with 50 ps was kept, since
+neither saves CPU and the 100 ps step moves the LO by 0.37%. The figures are
+the ``cpu_s`` of ``signoff sim signoff/gotif.toml receiver --corner tt`` and
+of copies of it with the method or the step changed. The budget is not met,
+and 1837 s is the best figure.

@@ -3,9 +3,10 @@
 module calibration (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       lo_ck,
+    input  logic       lo_div,
     output logic [3:0] word,
-    output logic       done
+    output logic       done,
+    output logic       enable
 );
 
     localparam int StartupCycles = 8;
@@ -30,39 +31,14 @@ module calibration (
 
     assign reset_n = reset_sync[1];
 
-    // prescaler clock gate
-    logic gate_open;
-    logic lo_gated;
-
-    always_latch
-        if (!lo_ck) gate_open = !done;
-
-    assign lo_gated = lo_ck & gate_open;
-
-    // ripple divide by 8
-    logic [2:0] prescale;
-    logic       lo_div;
-
-    always_ff @(posedge lo_gated or negedge reset_n)
-        if (!reset_n) prescale[0] <= 1'b0;
-        else          prescale[0] <= !prescale[0];
-
-    always_ff @(negedge prescale[0] or negedge reset_n)
-        if (!reset_n) prescale[1] <= 1'b0;
-        else          prescale[1] <= !prescale[1];
-
-    always_ff @(negedge prescale[1] or negedge reset_n)
-        if (!reset_n) prescale[2] <= 1'b0;
-        else          prescale[2] <= !prescale[2];
-
-    assign lo_div = prescale[2];
-
     // window control, clk domain
     logic                  window_enable;
     logic                  counter_clear;
     logic [CountWidth-1:0] count;
 
     // LO/8 domain
+    // Its reset is released while enable is still low and the prescaler holds lo_div low,
+    // so the release needs no synchroniser of its own.
     logic [1:0] enable_sync;
     logic [1:0] clear_sync;
 
@@ -103,7 +79,9 @@ module calibration (
             done          <= 1'b0;
             window_enable <= 1'b0;
             counter_clear <= 1'b0;
+            enable        <= 1'b0;
         end else if (starting) begin
+            enable        <= 1'b1;
             startup_count <= startup_count + 1'b1;
             if (startup_count == 3'(StartupCycles - 1)) begin
                 starting      <= 1'b0;
@@ -111,19 +89,22 @@ module calibration (
                 counter_clear <= 1'b1;
             end
         end else if (!done) begin
-            cycle         <= cycle + 1'b1;
-            counter_clear <= 1'b0;
+            cycle <= cycle + 1'b1;
 
-            if (cycle == 5'(SettleCycles - 1))
+            // The clear is held until the window opens, so a slow LO/8 still samples it.
+            if (cycle == 5'(SettleCycles - 1)) begin
                 window_enable <= 1'b1;
+                counter_clear <= 1'b0;
+            end
             if (cycle == 5'(SettleCycles + WindowCycles - 1))
                 window_enable <= 1'b0;
 
             if (cycle == 5'(CompareCycle)) begin
                 cycle <= '0;
                 if (trial[0]) begin
-                    word <= kept;
-                    done <= 1'b1;
+                    word   <= kept;
+                    done   <= 1'b1;
+                    enable <= 1'b0;
                 end else begin
                     trial         <= trial >> 1;
                     word          <= kept | (trial >> 1);

@@ -17,16 +17,15 @@ module calibration_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       lo_ck = 1'b0;
+    logic       lo_div = 1'b0;
     logic [3:0] word;
     logic       done;
+    logic       enable;
 
     calibration dut (.*);
 
     real    frequency_hz [16];
     real    phase;
-    real    period;
-    real    next_rise;
     real    window_open;
     logic   retime = 1'b0;
     logic   loaded = 1'b0;
@@ -41,6 +40,8 @@ module calibration_tb;
     integer seen_trial [Bits];
     integer seen_count [Bits];
     integer step_index = 0;
+    integer enable_rise;
+    integer enable_fall;
 
     // expected search, same rule as the python model
     function automatic integer window_count(input real frequency, input real phase);
@@ -76,57 +77,60 @@ module calibration_tb;
         else                cycles <= cycles + 1;
 
     // Each window must open with an LO/8 edge phase * period before the opening clock edge.
-    // At every step start the LO takes the new word's frequency, and its cycles up to that
-    // edge are stretched or shrunk by at most 4 in about 40, so it never stops and the
-    // counter clear still reaches the LO/8 domain. The edge goes 1 ps early, so a zero
-    // phase does not race the clock edge.
+    // At every step start LO/8 takes the new word's frequency, and its cycles up to that
+    // edge are stretched or shrunk, so it never stops and the held counter clear still
+    // reaches the LO/8 domain. The edge goes 1 ps early, so a zero phase does not race the
+    // clock edge.
     always @(posedge dut.counter_clear) begin
         #0.001;
         window_open = $realtime - 0.001 + SettleCycles * ClockPeriod;
         retime = 1'b1;
     end
 
-    // oscillator model
+    // prescaler model, LO/8 only while enable is high
     initial begin
-        real    lo_period;
+        real    period;
+        real    cycle_period;
+        real    next_rise;
         real    edge_time;
-        integer edges_to_div;
         integer rises;
         integer rises_left;
 
         wait (loaded);
-        #0.001;
-        period = 1.0e9 / frequency_hz[0];
-        lo_period = period;
-        next_rise = $realtime + period;
-        rises_left = 0;
         forever begin
-            if (done === 1'b1) begin
-                wait (done !== 1'b1);
-                next_rise = $realtime + lo_period;
-            end
-            #(next_rise - $realtime) lo_ck = 1'b1;
-            #(lo_period / 2) lo_ck = 1'b0;
-            if (rises_left > 0) begin
-                rises_left = rises_left - 1;
-                if (rises_left == 0) lo_period = period;
-            end
-            next_rise = next_rise + lo_period;
-
-            if (retime) begin
+            if (enable !== 1'b1) begin
+                lo_div = 1'b0;
+                wait (enable === 1'b1);
                 retime = 1'b0;
-                period = 1.0e9 / frequency_hz[word];
-                edges_to_div = ((3 - dut.prescale) & 7) + 1;
-                edge_time = window_open - phase * 8 * period - 0.001;
-                rises = edges_to_div
-                      + 8 * $rtoi(((edge_time - $realtime) / period - edges_to_div) / 8.0 + 0.5);
-                if (rises < 1) begin
-                    fail("LO too slow to retime");
-                    rises = rises + 8 * ((8 - rises) / 8);
+                period = Prescale * 1.0e9 / frequency_hz[word];
+                cycle_period = period;
+                rises_left = 0;
+                next_rise = $realtime + period / 2;
+            end
+
+            #(next_rise - $realtime);
+            if (enable === 1'b1) begin
+                lo_div = 1'b1;
+                #(cycle_period / 2) lo_div = 1'b0;
+                if (rises_left > 0) begin
+                    rises_left = rises_left - 1;
+                    if (rises_left == 0) cycle_period = period;
                 end
-                lo_period = (edge_time - $realtime) / (rises - 0.5);
-                next_rise = $realtime + lo_period / 2;
-                rises_left = rises;
+                next_rise = next_rise + cycle_period;
+
+                if (retime) begin
+                    retime = 1'b0;
+                    period = Prescale * 1.0e9 / frequency_hz[word];
+                    edge_time = window_open - phase * period - 0.001;
+                    rises = $rtoi((edge_time - $realtime) / period + 1.0);
+                    if (rises < 2) begin
+                        fail("LO/8 too slow to carry the clear before the window");
+                        rises = 2;
+                    end
+                    cycle_period = (edge_time - $realtime) / (rises - 0.5);
+                    next_rise = $realtime + cycle_period / 2;
+                    rises_left = rises;
+                end
             end
         end
     end
@@ -152,10 +156,15 @@ module calibration_tb;
 
     // Icarus 13 reports a fully known concatenation as unknown, so each output is tested alone.
     always @(posedge clk)
-        if (armed && ($isunknown(word) || $isunknown(done))) begin
+        if (armed && ($isunknown(word) || $isunknown(done) || $isunknown(enable))) begin
             unknown_outputs = unknown_outputs + 1;
-            $display("error output unknown at %0t ns, word %b done %b", $realtime, word, done);
+            $display("error output unknown at %0t ns, word %b done %b enable %b", $realtime, word, done, enable);
         end
+
+    // prescaler enable, low in reset and after done
+    always @(posedge clk)
+        if (armed && enable === 1'b1 && (rst_n !== 1'b1 || done === 1'b1))
+            fail($sformatf("enable high at %0t ns with rst_n %b done %b", $realtime, rst_n, done));
 
     // reset
     task automatic release_reset;
@@ -180,9 +189,13 @@ module calibration_tb;
         expect_search;
         release_reset;
         edges = 0;
+        enable_rise = -1;
+        enable_fall = -1;
         while (done !== 1'b1 && edges < MaxCycles) begin
             @(posedge clk);
             #1 edges = edges + 1;
+            if (enable === 1'b1 && enable_rise < 0) enable_rise = cycles;
+            if (enable !== 1'b1 && enable_rise >= 0 && enable_fall < 0) enable_fall = cycles;
         end
         if (done !== 1'b1) begin
             fail($sformatf("vector %0d no done after %0d cycles", number, MaxCycles));
@@ -191,6 +204,10 @@ module calibration_tb;
 
         found = word;
         $display("done %0d %0d", cycles, found);
+        $display("enable %0d %0d", enable_rise, enable_fall);
+        if (enable_rise < 0 || enable_fall != cycles)
+            fail($sformatf("vector %0d enable from cycle %0d to %0d, done at %0d", number, enable_rise, enable_fall,
+                           cycles));
         $display("vector %0d expected %0d word %0d cycles %0d", number, expected_word, found, cycles);
         if (cycles != SearchCycles)
             fail($sformatf("vector %0d done after %0d cycles, not %0d", number, cycles, SearchCycles));

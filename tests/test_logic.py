@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gotif import logic
@@ -12,6 +13,7 @@ from gotif import logic
 ROOT = Path(__file__).resolve().parent.parent
 CASES = sorted((ROOT / "tests" / "cases").glob("*.json"))
 SEARCH_CYCLES = 118
+ENABLE_CYCLE = 3
 
 
 def load(path):
@@ -71,6 +73,11 @@ def test_rtl_on_vector(path, testbench, tmp_path):
     assert int(done.group(1)) == SEARCH_CYCLES
     assert int(done.group(2)) == case["word"]
 
+    # prescaler enabled from the first cycle after the reset synchroniser until done
+    enable = re.search(r"^enable (-?\d+) (-?\d+)$", output, re.M)
+    assert enable, output
+    assert (int(enable.group(1)), int(enable.group(2))) == (ENABLE_CYCLE, SEARCH_CYCLES)
+
     final = re.search(r"^final (\d+)$", output, re.M)
     assert final and int(final.group(1)) == case["word"], output
 
@@ -127,3 +134,62 @@ def test_rejects_bad_frequency(frequency):
         logic.count(frequency)
     with pytest.raises(ValueError):
         logic.if_hz(frequency)
+
+
+def chirp_edges(start_hz, rate_hz_per_s, count):
+    """Rising edges of an LO whose frequency rises linearly with time."""
+    cycles = np.arange(count, dtype=float)
+    return (-start_hz + np.sqrt(start_hz**2 + 2 * rate_hz_per_s * cycles)) / rate_hz_per_s
+
+
+def test_division_at_a_fixed_frequency():
+    lo = np.arange(400) / 500e6
+    divided = lo[3::8] + 0.3e-9
+    edges, ratios = logic.division_ratios(lo, divided)
+    assert np.allclose(ratios, 8.0)
+    assert logic.highest_division_hz(lo, divided) == pytest.approx(500e6, rel=1e-9)
+
+
+def test_division_across_a_frequency_step():
+    # 370 MHz, then 400 MHz from edge 200, as at a word change
+    lo = np.concatenate((np.arange(200) / 370e6, 199 / 370e6 + np.arange(1, 200) / 400e6))
+    _, ratios = logic.division_ratios(lo, lo[5::8] + 0.5e-9)
+    assert np.allclose(ratios, 8.0, atol=0.05)
+    assert np.all(np.abs(ratios - 8.0) < logic.DIVISION_TOLERANCE)
+
+
+def test_highest_division_stops_at_first_miss():
+    lo = chirp_edges(300e6, 1e16, 4000)
+    good = lo[:2000:8]
+    # past edge 2000 the divider swallows one edge in each period, a ratio of 9
+    late = lo[2009::9]
+    highest = logic.highest_division_hz(lo, np.concatenate((good, late)) + 0.1e-9)
+    frequency_at_2000 = np.sqrt(300e6**2 + 2 * 1e16 * 2000)
+    assert highest == pytest.approx(frequency_at_2000, rel=0.01)
+    assert highest < logic.highest_division_hz(lo, lo[::8] + 0.1e-9)
+
+
+@pytest.mark.parametrize("step", [4, 7, 9, 16])
+def test_highest_division_rejects_wrong_ratio(step):
+    lo = np.arange(400) / 500e6
+    with pytest.raises(ValueError):
+        logic.highest_division_hz(lo, lo[::step] + 0.1e-9)
+
+
+def test_highest_division_rejects_swapped_edges():
+    lo = np.arange(400) / 500e6
+    with pytest.raises(ValueError):
+        logic.highest_division_hz(lo[::8], lo)
+
+
+@pytest.mark.parametrize("divided", [
+    np.array([]),
+    np.array([1e-9]),
+    np.array([2e-9, 1e-9, 3e-9]),
+    np.array([1e-9, np.nan, 3e-9]),
+    np.arange(40) / 500e6 + 1e-6,
+])
+def test_division_rejects_missing_or_garbled_edges(divided):
+    lo = np.arange(400) / 500e6
+    with pytest.raises(ValueError):
+        logic.division_ratios(lo, divided)

@@ -40,6 +40,8 @@ xdut word0 word1 word2 word3 lo_p lo_n lo_ck vbn vbp vdd_osc 0 oscillator
 * lo loads as in the top level, the rf input terminated through the match
 xmixer rf_in lo_p lo_n if_p if_n vbn vbp vdd 0 mixer
 xmatch 0 rf_in 0 rf_match
+* The ring sits behind the lo buffer, so one kit cell stands in for the prescaler's clock input,
+* which keeps its 42 devices out of every tuning run.
 xprescaler prescaler lo_ck vdd 0 sg13g2_buf_1
 
 * wire estimates

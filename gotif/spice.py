@@ -72,3 +72,11 @@ def read(path):
             raise SimulationError(f"{path} holds two different columns named {name}")
         columns[name] = column
     return columns
+
+
+def analysis_time(log):
+    """Total analysis time in seconds that ngspice's rusage wrote into LOG."""
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"the log holds {len(found)} analysis times, one expected")
+    return float(found[0])

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from gotif.calibration import held_word, settling
+from gotif.calibration import (DIVISION_TOLERANCE, division_ratios, enable_window, held_word, highest_division_hz,
+                               search_division, settling)
 from gotif.waveform import MeasureError
 
 VDD = 1.2
@@ -72,3 +73,105 @@ def test_word_between_the_rails_fails():
     bits[1] = np.full_like(TIME, 0.7)
     with pytest.raises(MeasureError, match="bit 1"):
         held_word(TIME, bits, VDD, STOP - TAIL, STOP)
+
+
+def chirp_edges(start_hz, rate_hz_per_s, count):
+    """Rising edges of an LO whose frequency rises linearly with time."""
+    cycles = np.arange(count, dtype=float)
+    return (-start_hz + np.sqrt(start_hz**2 + 2 * rate_hz_per_s * cycles)) / rate_hz_per_s
+
+
+def test_division_at_a_fixed_frequency():
+    lo = np.arange(400) / 500e6
+    divided = lo[3::8] + 0.3e-9
+    edges, ratios = division_ratios(lo, divided)
+    assert np.allclose(ratios, 8.0)
+    assert highest_division_hz(lo, divided) == pytest.approx(500e6, rel=1e-9)
+
+
+def test_division_across_a_frequency_step():
+    # 370 MHz, then 400 MHz from edge 200, as at a word change
+    lo = np.concatenate((np.arange(200) / 370e6, 199 / 370e6 + np.arange(1, 200) / 400e6))
+    _, ratios = division_ratios(lo, lo[5::8] + 0.5e-9)
+    assert np.allclose(ratios, 8.0, atol=0.05)
+    assert np.all(np.abs(ratios - 8.0) < DIVISION_TOLERANCE)
+
+
+def test_highest_division_stops_at_first_miss():
+    lo = chirp_edges(300e6, 1e16, 4000)
+    good = lo[:2000:8]
+    # past edge 2000 the divider swallows one edge in each period, a ratio of 9
+    late = lo[2009::9]
+    highest = highest_division_hz(lo, np.concatenate((good, late)) + 0.1e-9)
+    frequency_at_2000 = np.sqrt(300e6**2 + 2 * 1e16 * 2000)
+    assert highest == pytest.approx(frequency_at_2000, rel=0.01)
+    assert highest < highest_division_hz(lo, lo[::8] + 0.1e-9)
+
+
+@pytest.mark.parametrize("step", [4, 7, 9, 16])
+def test_highest_division_rejects_wrong_ratio(step):
+    lo = np.arange(400) / 500e6
+    with pytest.raises(ValueError):
+        highest_division_hz(lo, lo[::step] + 0.1e-9)
+
+
+def test_highest_division_rejects_swapped_edges():
+    lo = np.arange(400) / 500e6
+    with pytest.raises(ValueError):
+        highest_division_hz(lo[::8], lo)
+
+
+@pytest.mark.parametrize("divided", [
+    np.array([]),
+    np.array([1e-9]),
+    np.array([2e-9, 1e-9, 3e-9]),
+    np.array([1e-9, np.nan, 3e-9]),
+    np.arange(40) / 500e6 + 1e-6,
+])
+def test_division_rejects_missing_or_garbled_edges(divided):
+    lo = np.arange(400) / 500e6
+    with pytest.raises(ValueError):
+        division_ratios(lo, divided)
+
+
+def search_trace(stop_after=None, ratio=8):
+    """An LO at 370 MHz from 0 to 3 us, divided by RATIO while enable is high from 0.5 to 2.5 us."""
+    time = np.linspace(0.0, 3e-6, 600001)
+    lo = VDD * (np.sin(2 * np.pi * 370e6 * time) > 0)
+    enable = VDD * ((time >= 0.5e-6) & (time < 2.5e-6))
+    start = np.ceil(0.52e-6 * 370e6) / 370e6
+    phase = np.floor(370e6 * (time - start) / ratio * 2) % 2
+    divided = np.where((time >= start) & (time < (stop_after or 2.5e-6)), VDD * (1 - phase), 0.0)
+    return time, lo, enable, divided
+
+
+def test_enable_window_known_answer():
+    time, _, enable, _ = search_trace()
+    assert enable_window(time, enable, VDD / 2, 0.1e-6, 2.5e-6, 5e-9) == (pytest.approx(0.5e-6, abs=1e-11),
+                                                                        pytest.approx(2.5e-6, abs=1e-11))
+
+
+def test_enable_that_outlives_done_fails():
+    time, _, enable, _ = search_trace()
+    with pytest.raises(MeasureError):
+        enable_window(time, enable, VDD / 2, 0.1e-6, 2.2e-6, 5e-9)
+
+
+def test_search_division_by_eight():
+    time, lo, _, divided = search_trace()
+    ratios = search_division(time, lo, divided, VDD / 2, 0.5e-6, 2.5e-6, 100e-9, 5e-9, 200e-9)
+    assert ratios.size > 80
+    assert np.allclose(ratios, 8.0, atol=0.01)
+
+
+@pytest.mark.parametrize("ratio", [4, 16])
+def test_search_division_by_another_ratio_fails(ratio):
+    time, lo, _, divided = search_trace(ratio=ratio)
+    with pytest.raises(MeasureError):
+        search_division(time, lo, divided, VDD / 2, 0.5e-6, 2.5e-6, 100e-9, 5e-9, 200e-9)
+
+
+def test_divider_that_stops_early_fails():
+    time, lo, _, divided = search_trace(stop_after=1.5e-6)
+    with pytest.raises(MeasureError):
+        search_division(time, lo, divided, VDD / 2, 0.5e-6, 2.5e-6, 100e-9, 5e-9, 200e-9)

@@ -12,6 +12,7 @@ from gotif import logic
 ROOT = Path(__file__).resolve().parent.parent
 CASES = sorted((ROOT / "tests" / "cases").glob("*.json"))
 SEARCH_CYCLES = 118
+ENABLE_CYCLE = 3
 
 
 def load(path):
@@ -71,6 +72,11 @@ def test_rtl_on_vector(path, testbench, tmp_path):
     assert int(done.group(1)) == SEARCH_CYCLES
     assert int(done.group(2)) == case["word"]
 
+    # prescaler enabled from the first cycle after the reset synchroniser until done
+    enable = re.search(r"^enable (-?\d+) (-?\d+)$", output, re.M)
+    assert enable, output
+    assert (int(enable.group(1)), int(enable.group(2))) == (ENABLE_CYCLE, SEARCH_CYCLES)
+
     final = re.search(r"^final (\d+)$", output, re.M)
     assert final and int(final.group(1)) == case["word"], output
 
@@ -127,3 +133,4 @@ def test_rejects_bad_frequency(frequency):
         logic.count(frequency)
     with pytest.raises(ValueError):
         logic.if_hz(frequency)
+

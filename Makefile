@@ -5,8 +5,8 @@ CELLS := bias mixer oscillator prescaler if_amplifier envelope_detector comparat
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl clean
-all: netlist rtl
+.PHONY: all netlist rtl layout clean
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,19 @@ rtl: build/rtl/calibration.vvp
 build/rtl/calibration.vvp: rtl/calibration.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/oscillator.gds
+
+# Magic leaves EXTBlock off its rppd resistors, so extblock.py adds it to the GDS.
+build/layout/oscillator.gds: $(wildcard layout/*.tcl) layout/extblock.py
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/oscillator.tcl < /dev/null > build/layout/oscillator.log 2>&1 \
+		|| { tail -20 build/layout/oscillator.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/oscillator.log; echo "magic wrote no $@"; exit 1; }
+	python3 layout/extblock.py $@
 
 clean:
 	rm -rf build

@@ -264,32 +264,8 @@ C {lab_pin.sym} 1940 570 0 1 {name=l196 sig_type=std_logic lab=rn3}
 C {lab_pin.sym} 1900 600 0 0 {name=l197 sig_type=std_logic lab=rp3}
 C {lab_pin.sym} 1940 630 0 1 {name=l198 sig_type=std_logic lab=latch_bottom3}
 C {lab_pin.sym} 1940 600 0 1 {name=l199 sig_type=std_logic lab=vss}
-C {capa.sym} 300 900 0 0 {name=C3 m=1 value=3f}
-C {lab_pin.sym} 300 870 0 1 {name=l200 sig_type=std_logic lab=rp1}
-C {lab_pin.sym} 300 930 0 1 {name=l201 sig_type=std_logic lab=vss}
-T {wire estimate} 330 890 0 0 0.2 0.2 {}
-C {capa.sym} 500 900 0 0 {name=C4 m=1 value=3f}
-C {lab_pin.sym} 500 870 0 1 {name=l202 sig_type=std_logic lab=rn1}
-C {lab_pin.sym} 500 930 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {wire estimate} 530 890 0 0 0.2 0.2 {}
-C {capa.sym} 1000 900 0 0 {name=C5 m=1 value=2f}
-C {lab_pin.sym} 1000 870 0 1 {name=l204 sig_type=std_logic lab=rp2}
-C {lab_pin.sym} 1000 930 0 1 {name=l205 sig_type=std_logic lab=vss}
-T {wire estimate} 1030 890 0 0 0.2 0.2 {}
-C {capa.sym} 1200 900 0 0 {name=C6 m=1 value=2f}
-C {lab_pin.sym} 1200 870 0 1 {name=l206 sig_type=std_logic lab=rn2}
-C {lab_pin.sym} 1200 930 0 1 {name=l207 sig_type=std_logic lab=vss}
-T {wire estimate} 1230 890 0 0 0.2 0.2 {}
-C {capa.sym} 1700 900 0 0 {name=C7 m=1 value=2f}
-C {lab_pin.sym} 1700 870 0 1 {name=l208 sig_type=std_logic lab=rp3}
-C {lab_pin.sym} 1700 930 0 1 {name=l209 sig_type=std_logic lab=vss}
-T {wire estimate} 1730 890 0 0 0.2 0.2 {}
-C {capa.sym} 1900 900 0 0 {name=C8 m=1 value=2f}
-C {lab_pin.sym} 1900 870 0 1 {name=l210 sig_type=std_logic lab=rn3}
-C {lab_pin.sym} 1900 930 0 1 {name=l211 sig_type=std_logic lab=vss}
-T {wire estimate} 1930 890 0 0 0.2 0.2 {}
 T {capacitor bank, 15 units and a dummy per side, one switch each} 300 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=C101 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=C101 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1170 0 1 {name=l212 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 300 1230 0 1 {name=l213 sig_type=std_logic lab=bp1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1300 0 0 {name=M47 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -297,7 +273,7 @@ C {lab_pin.sym} 360 1270 0 1 {name=l214 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} 320 1300 0 0 {name=l215 sig_type=std_logic lab=word0}
 C {lab_pin.sym} 360 1330 0 1 {name=l216 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1300 0 1 {name=l217 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 460 1200 0 0 {name=C102 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 1200 0 0 {name=C102 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 460 1170 0 1 {name=l218 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 460 1230 0 1 {name=l219 sig_type=std_logic lab=bp2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1300 0 0 {name=M48 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -305,7 +281,7 @@ C {lab_pin.sym} 520 1270 0 1 {name=l220 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} 480 1300 0 0 {name=l221 sig_type=std_logic lab=word1}
 C {lab_pin.sym} 520 1330 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1300 0 1 {name=l223 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 1200 0 0 {name=C103 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 1200 0 0 {name=C103 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l224 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 620 1230 0 1 {name=l225 sig_type=std_logic lab=bp3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1300 0 0 {name=M49 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -313,7 +289,7 @@ C {lab_pin.sym} 680 1270 0 1 {name=l226 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} 640 1300 0 0 {name=l227 sig_type=std_logic lab=word1}
 C {lab_pin.sym} 680 1330 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 1300 0 1 {name=l229 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 1200 0 0 {name=C104 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1200 0 0 {name=C104 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1170 0 1 {name=l230 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 780 1230 0 1 {name=l231 sig_type=std_logic lab=bp4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 1300 0 0 {name=M50 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -321,7 +297,7 @@ C {lab_pin.sym} 840 1270 0 1 {name=l232 sig_type=std_logic lab=bp4}
 C {lab_pin.sym} 800 1300 0 0 {name=l233 sig_type=std_logic lab=word2}
 C {lab_pin.sym} 840 1330 0 1 {name=l234 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 1300 0 1 {name=l235 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 940 1200 0 0 {name=C105 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 1200 0 0 {name=C105 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 940 1170 0 1 {name=l236 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 940 1230 0 1 {name=l237 sig_type=std_logic lab=bp5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 1300 0 0 {name=M51 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -329,7 +305,7 @@ C {lab_pin.sym} 1000 1270 0 1 {name=l238 sig_type=std_logic lab=bp5}
 C {lab_pin.sym} 960 1300 0 0 {name=l239 sig_type=std_logic lab=word2}
 C {lab_pin.sym} 1000 1330 0 1 {name=l240 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 1300 0 1 {name=l241 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=C106 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=C106 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1170 0 1 {name=l242 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 1100 1230 0 1 {name=l243 sig_type=std_logic lab=bp6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1300 0 0 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -337,7 +313,7 @@ C {lab_pin.sym} 1160 1270 0 1 {name=l244 sig_type=std_logic lab=bp6}
 C {lab_pin.sym} 1120 1300 0 0 {name=l245 sig_type=std_logic lab=word2}
 C {lab_pin.sym} 1160 1330 0 1 {name=l246 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1300 0 1 {name=l247 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1260 1200 0 0 {name=C107 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1200 0 0 {name=C107 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1170 0 1 {name=l248 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 1260 1230 0 1 {name=l249 sig_type=std_logic lab=bp7}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1300 0 0 {name=M53 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -345,7 +321,7 @@ C {lab_pin.sym} 1320 1270 0 1 {name=l250 sig_type=std_logic lab=bp7}
 C {lab_pin.sym} 1280 1300 0 0 {name=l251 sig_type=std_logic lab=word2}
 C {lab_pin.sym} 1320 1330 0 1 {name=l252 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1300 0 1 {name=l253 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1420 1200 0 0 {name=C108 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 1200 0 0 {name=C108 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 1 {name=l254 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 1420 1230 0 1 {name=l255 sig_type=std_logic lab=bp8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1300 0 0 {name=M54 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -353,7 +329,7 @@ C {lab_pin.sym} 1480 1270 0 1 {name=l256 sig_type=std_logic lab=bp8}
 C {lab_pin.sym} 1440 1300 0 0 {name=l257 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 1480 1330 0 1 {name=l258 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 1300 0 1 {name=l259 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1580 1200 0 0 {name=C109 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1580 1200 0 0 {name=C109 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1580 1170 0 1 {name=l260 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 1580 1230 0 1 {name=l261 sig_type=std_logic lab=bp9}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1300 0 0 {name=M55 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -361,7 +337,7 @@ C {lab_pin.sym} 1640 1270 0 1 {name=l262 sig_type=std_logic lab=bp9}
 C {lab_pin.sym} 1600 1300 0 0 {name=l263 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 1640 1330 0 1 {name=l264 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 1300 0 1 {name=l265 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1740 1200 0 0 {name=C110 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 1200 0 0 {name=C110 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1740 1170 0 1 {name=l266 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 1740 1230 0 1 {name=l267 sig_type=std_logic lab=bp10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1300 0 0 {name=M56 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -369,7 +345,7 @@ C {lab_pin.sym} 1800 1270 0 1 {name=l268 sig_type=std_logic lab=bp10}
 C {lab_pin.sym} 1760 1300 0 0 {name=l269 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 1800 1330 0 1 {name=l270 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1800 1300 0 1 {name=l271 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1900 1200 0 0 {name=C111 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1200 0 0 {name=C111 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1170 0 1 {name=l272 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 1900 1230 0 1 {name=l273 sig_type=std_logic lab=bp11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1300 0 0 {name=M57 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -377,7 +353,7 @@ C {lab_pin.sym} 1960 1270 0 1 {name=l274 sig_type=std_logic lab=bp11}
 C {lab_pin.sym} 1920 1300 0 0 {name=l275 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 1960 1330 0 1 {name=l276 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1960 1300 0 1 {name=l277 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2060 1200 0 0 {name=C112 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2060 1200 0 0 {name=C112 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2060 1170 0 1 {name=l278 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 2060 1230 0 1 {name=l279 sig_type=std_logic lab=bp12}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=M58 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -385,7 +361,7 @@ C {lab_pin.sym} 2120 1270 0 1 {name=l280 sig_type=std_logic lab=bp12}
 C {lab_pin.sym} 2080 1300 0 0 {name=l281 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 2120 1330 0 1 {name=l282 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1300 0 1 {name=l283 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2220 1200 0 0 {name=C113 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2220 1200 0 0 {name=C113 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2220 1170 0 1 {name=l284 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 2220 1230 0 1 {name=l285 sig_type=std_logic lab=bp13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1300 0 0 {name=M59 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -393,7 +369,7 @@ C {lab_pin.sym} 2280 1270 0 1 {name=l286 sig_type=std_logic lab=bp13}
 C {lab_pin.sym} 2240 1300 0 0 {name=l287 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 2280 1330 0 1 {name=l288 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 1300 0 1 {name=l289 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2380 1200 0 0 {name=C114 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 1200 0 0 {name=C114 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2380 1170 0 1 {name=l290 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 2380 1230 0 1 {name=l291 sig_type=std_logic lab=bp14}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 1300 0 0 {name=M60 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -401,7 +377,7 @@ C {lab_pin.sym} 2440 1270 0 1 {name=l292 sig_type=std_logic lab=bp14}
 C {lab_pin.sym} 2400 1300 0 0 {name=l293 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 2440 1330 0 1 {name=l294 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2440 1300 0 1 {name=l295 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2540 1200 0 0 {name=C115 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2540 1200 0 0 {name=C115 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2540 1170 0 1 {name=l296 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 2540 1230 0 1 {name=l297 sig_type=std_logic lab=bp15}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2580 1300 0 0 {name=M61 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -409,7 +385,7 @@ C {lab_pin.sym} 2600 1270 0 1 {name=l298 sig_type=std_logic lab=bp15}
 C {lab_pin.sym} 2560 1300 0 0 {name=l299 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 2600 1330 0 1 {name=l300 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2600 1300 0 1 {name=l301 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2700 1200 0 0 {name=C116 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 1200 0 0 {name=C116 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1170 0 1 {name=l302 sig_type=std_logic lab=rp1}
 C {lab_pin.sym} 2700 1230 0 1 {name=l303 sig_type=std_logic lab=bp16}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2740 1300 0 0 {name=M62 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -418,7 +394,7 @@ C {lab_pin.sym} 2720 1300 0 0 {name=l305 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2760 1330 0 1 {name=l306 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2760 1300 0 1 {name=l307 sig_type=std_logic lab=vss}
 T {dummy} 2740 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=C117 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1500 0 0 {name=C117 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1470 0 1 {name=l308 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 300 1530 0 1 {name=l309 sig_type=std_logic lab=bn17}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1600 0 0 {name=M63 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -426,7 +402,7 @@ C {lab_pin.sym} 360 1570 0 1 {name=l310 sig_type=std_logic lab=bn17}
 C {lab_pin.sym} 320 1600 0 0 {name=l311 sig_type=std_logic lab=word0}
 C {lab_pin.sym} 360 1630 0 1 {name=l312 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 1600 0 1 {name=l313 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 460 1500 0 0 {name=C118 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 1500 0 0 {name=C118 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 460 1470 0 1 {name=l314 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 460 1530 0 1 {name=l315 sig_type=std_logic lab=bn18}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=M64 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -434,7 +410,7 @@ C {lab_pin.sym} 520 1570 0 1 {name=l316 sig_type=std_logic lab=bn18}
 C {lab_pin.sym} 480 1600 0 0 {name=l317 sig_type=std_logic lab=word1}
 C {lab_pin.sym} 520 1630 0 1 {name=l318 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1600 0 1 {name=l319 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 1500 0 0 {name=C119 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 1500 0 0 {name=C119 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l320 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 620 1530 0 1 {name=l321 sig_type=std_logic lab=bn19}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1600 0 0 {name=M65 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -442,7 +418,7 @@ C {lab_pin.sym} 680 1570 0 1 {name=l322 sig_type=std_logic lab=bn19}
 C {lab_pin.sym} 640 1600 0 0 {name=l323 sig_type=std_logic lab=word1}
 C {lab_pin.sym} 680 1630 0 1 {name=l324 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 1600 0 1 {name=l325 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 1500 0 0 {name=C120 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1500 0 0 {name=C120 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1470 0 1 {name=l326 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 780 1530 0 1 {name=l327 sig_type=std_logic lab=bn20}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 1600 0 0 {name=M66 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -450,7 +426,7 @@ C {lab_pin.sym} 840 1570 0 1 {name=l328 sig_type=std_logic lab=bn20}
 C {lab_pin.sym} 800 1600 0 0 {name=l329 sig_type=std_logic lab=word2}
 C {lab_pin.sym} 840 1630 0 1 {name=l330 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 1600 0 1 {name=l331 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 940 1500 0 0 {name=C121 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 1500 0 0 {name=C121 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 940 1470 0 1 {name=l332 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 940 1530 0 1 {name=l333 sig_type=std_logic lab=bn21}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 1600 0 0 {name=M67 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -458,7 +434,7 @@ C {lab_pin.sym} 1000 1570 0 1 {name=l334 sig_type=std_logic lab=bn21}
 C {lab_pin.sym} 960 1600 0 0 {name=l335 sig_type=std_logic lab=word2}
 C {lab_pin.sym} 1000 1630 0 1 {name=l336 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 1600 0 1 {name=l337 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 1500 0 0 {name=C122 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1500 0 0 {name=C122 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1470 0 1 {name=l338 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 1100 1530 0 1 {name=l339 sig_type=std_logic lab=bn22}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1600 0 0 {name=M68 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -466,7 +442,7 @@ C {lab_pin.sym} 1160 1570 0 1 {name=l340 sig_type=std_logic lab=bn22}
 C {lab_pin.sym} 1120 1600 0 0 {name=l341 sig_type=std_logic lab=word2}
 C {lab_pin.sym} 1160 1630 0 1 {name=l342 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1600 0 1 {name=l343 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1260 1500 0 0 {name=C123 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1500 0 0 {name=C123 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1470 0 1 {name=l344 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 1260 1530 0 1 {name=l345 sig_type=std_logic lab=bn23}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1600 0 0 {name=M69 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -474,7 +450,7 @@ C {lab_pin.sym} 1320 1570 0 1 {name=l346 sig_type=std_logic lab=bn23}
 C {lab_pin.sym} 1280 1600 0 0 {name=l347 sig_type=std_logic lab=word2}
 C {lab_pin.sym} 1320 1630 0 1 {name=l348 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1600 0 1 {name=l349 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1420 1500 0 0 {name=C124 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 1500 0 0 {name=C124 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 1470 0 1 {name=l350 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 1420 1530 0 1 {name=l351 sig_type=std_logic lab=bn24}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1600 0 0 {name=M70 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -482,7 +458,7 @@ C {lab_pin.sym} 1480 1570 0 1 {name=l352 sig_type=std_logic lab=bn24}
 C {lab_pin.sym} 1440 1600 0 0 {name=l353 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 1480 1630 0 1 {name=l354 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 1600 0 1 {name=l355 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1580 1500 0 0 {name=C125 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1580 1500 0 0 {name=C125 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1580 1470 0 1 {name=l356 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 1580 1530 0 1 {name=l357 sig_type=std_logic lab=bn25}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1600 0 0 {name=M71 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -490,7 +466,7 @@ C {lab_pin.sym} 1640 1570 0 1 {name=l358 sig_type=std_logic lab=bn25}
 C {lab_pin.sym} 1600 1600 0 0 {name=l359 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 1640 1630 0 1 {name=l360 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 1600 0 1 {name=l361 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1740 1500 0 0 {name=C126 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 1500 0 0 {name=C126 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1740 1470 0 1 {name=l362 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 1740 1530 0 1 {name=l363 sig_type=std_logic lab=bn26}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1600 0 0 {name=M72 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -498,7 +474,7 @@ C {lab_pin.sym} 1800 1570 0 1 {name=l364 sig_type=std_logic lab=bn26}
 C {lab_pin.sym} 1760 1600 0 0 {name=l365 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 1800 1630 0 1 {name=l366 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1800 1600 0 1 {name=l367 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1900 1500 0 0 {name=C127 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1500 0 0 {name=C127 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1470 0 1 {name=l368 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 1900 1530 0 1 {name=l369 sig_type=std_logic lab=bn27}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1600 0 0 {name=M73 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -506,7 +482,7 @@ C {lab_pin.sym} 1960 1570 0 1 {name=l370 sig_type=std_logic lab=bn27}
 C {lab_pin.sym} 1920 1600 0 0 {name=l371 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 1960 1630 0 1 {name=l372 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1960 1600 0 1 {name=l373 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2060 1500 0 0 {name=C128 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2060 1500 0 0 {name=C128 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2060 1470 0 1 {name=l374 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 2060 1530 0 1 {name=l375 sig_type=std_logic lab=bn28}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1600 0 0 {name=M74 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -514,7 +490,7 @@ C {lab_pin.sym} 2120 1570 0 1 {name=l376 sig_type=std_logic lab=bn28}
 C {lab_pin.sym} 2080 1600 0 0 {name=l377 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 2120 1630 0 1 {name=l378 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1600 0 1 {name=l379 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2220 1500 0 0 {name=C129 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2220 1500 0 0 {name=C129 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2220 1470 0 1 {name=l380 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 2220 1530 0 1 {name=l381 sig_type=std_logic lab=bn29}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 1600 0 0 {name=M75 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -522,7 +498,7 @@ C {lab_pin.sym} 2280 1570 0 1 {name=l382 sig_type=std_logic lab=bn29}
 C {lab_pin.sym} 2240 1600 0 0 {name=l383 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 2280 1630 0 1 {name=l384 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 1600 0 1 {name=l385 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2380 1500 0 0 {name=C130 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 1500 0 0 {name=C130 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2380 1470 0 1 {name=l386 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 2380 1530 0 1 {name=l387 sig_type=std_logic lab=bn30}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 1600 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -530,7 +506,7 @@ C {lab_pin.sym} 2440 1570 0 1 {name=l388 sig_type=std_logic lab=bn30}
 C {lab_pin.sym} 2400 1600 0 0 {name=l389 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 2440 1630 0 1 {name=l390 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2440 1600 0 1 {name=l391 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2540 1500 0 0 {name=C131 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2540 1500 0 0 {name=C131 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2540 1470 0 1 {name=l392 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 2540 1530 0 1 {name=l393 sig_type=std_logic lab=bn31}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2580 1600 0 0 {name=M77 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -538,7 +514,7 @@ C {lab_pin.sym} 2600 1570 0 1 {name=l394 sig_type=std_logic lab=bn31}
 C {lab_pin.sym} 2560 1600 0 0 {name=l395 sig_type=std_logic lab=word3}
 C {lab_pin.sym} 2600 1630 0 1 {name=l396 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2600 1600 0 1 {name=l397 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2700 1500 0 0 {name=C132 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 1500 0 0 {name=C132 model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1470 0 1 {name=l398 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 2700 1530 0 1 {name=l399 sig_type=std_logic lab=bn32}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2740 1600 0 0 {name=M78 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -547,7 +523,7 @@ C {lab_pin.sym} 2720 1600 0 0 {name=l401 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2760 1630 0 1 {name=l402 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2760 1600 0 1 {name=l403 sig_type=std_logic lab=vss}
 T {dummy} 2740 1650 0 0 0.2 0.2 {}
-T {units 1.14u square, switches 0.15u/0.13u, bottom plate to the switch} 300 1820 0 0 0.2 0.2 {}
+T {units 1.15u square, switches 0.15u/0.13u, bottom plate to the switch} 300 1820 0 0 0.2 0.2 {}
 T {lo buffer} 300 1900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2000 0 0 {name=M79 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1970 0 1 {name=l404 sig_type=std_logic lab=vdd}
@@ -611,15 +587,3 @@ C {lab_pin.sym} 820 2470 0 1 {name=l448 sig_type=std_logic lab=ck_dummy}
 C {lab_pin.sym} 780 2500 0 0 {name=l449 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 820 2530 0 1 {name=l450 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2500 0 1 {name=l451 sig_type=std_logic lab=vss}
-C {capa.sym} 1300 2100 0 0 {name=C9 m=1 value=2f}
-C {lab_pin.sym} 1300 2070 0 1 {name=l452 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1300 2130 0 1 {name=l453 sig_type=std_logic lab=vss}
-T {wire estimate} 1330 2090 0 0 0.2 0.2 {}
-C {capa.sym} 1500 2100 0 0 {name=C10 m=1 value=2f}
-C {lab_pin.sym} 1500 2070 0 1 {name=l454 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1500 2130 0 1 {name=l455 sig_type=std_logic lab=vss}
-T {wire estimate} 1530 2090 0 0 0.2 0.2 {}
-C {capa.sym} 1700 2100 0 0 {name=C11 m=1 value=2f}
-C {lab_pin.sym} 1700 2070 0 1 {name=l456 sig_type=std_logic lab=ck_dummy}
-C {lab_pin.sym} 1700 2130 0 1 {name=l457 sig_type=std_logic lab=vss}
-T {wire estimate} 1730 2090 0 0 0.2 0.2 {}

@@ -1,6 +1,9 @@
 import numpy as np
 
+from gotif.logic import PRESCALE
 from gotif.waveform import MeasureError, covers, rising_crossings, trace
+
+DIVISION_TOLERANCE = 0.25
 
 
 def settling(t, rst_n, done, level, stop, tail):
@@ -39,3 +42,73 @@ def held_word(t, bits, vdd, start, stop):
             raise MeasureError(f"word bit {bit} moves or sits between the rails from {start:g} to {stop:g} s")
         word |= int(high) << bit
     return word
+
+
+def _edges(values, name: str) -> np.ndarray:
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} edges must be a 1-d array of finite times")
+    if np.any(np.diff(edges) <= 0.0):
+        raise MeasureError(f"{name} edges are not strictly increasing")
+    return edges
+
+
+def division_ratios(lo_edges, divided_edges) -> tuple[np.ndarray, np.ndarray]:
+    """LO/8 edges that lie within the LO's edges, and the LO cycles in each period between them.
+
+    The LO's edge index is interpolated at each LO/8 edge, so a ratio stays exact when the
+    LO frequency moves, apart from the change of the divider's delay in LO cycles.
+    """
+    lo = _edges(lo_edges, "LO")
+    divided = _edges(divided_edges, "LO/8")
+    if lo.size < 2:
+        raise MeasureError(f"{lo.size} LO edges, at least 2 needed")
+    inside = divided[(divided >= lo[0]) & (divided <= lo[-1])]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} LO/8 edges among the LO edges, at least 2 needed")
+    cycles = np.interp(inside, lo, np.arange(lo.size, dtype=float))
+    return inside, np.diff(cycles)
+
+
+def highest_division_hz(lo_edges, divided_edges, tolerance: float = DIVISION_TOLERANCE, min_periods: int = 8) -> float:
+    """Highest LO frequency divided by exactly PRESCALE, over the LO/8 periods before the first wrong one."""
+    edges, ratios = division_ratios(lo_edges, divided_edges)
+    wrong = np.flatnonzero(np.abs(ratios - PRESCALE) > tolerance)
+    good = wrong[0] if wrong.size else ratios.size
+    if good < min_periods:
+        raise MeasureError(f"{good} LO/8 periods divide by {PRESCALE} before the first wrong one, at least {min_periods} needed")
+    return float(np.max(ratios[:good] / np.diff(edges)[:good]))
+
+
+def enable_window(t, enable, level, release, done, skew):
+    """Rise and fall of the prescaler's enable, once each, between reset release and done."""
+    time, (values,) = trace(t, enable)
+    rises = rising_crossings(time, values, level)
+    falls = rising_crossings(time, -values, -level)
+    if rises.size != 1 or falls.size != 1:
+        raise MeasureError(f"enable rises {rises.size} and falls {falls.size} times, once each expected")
+    enabled, disabled = float(rises[0]), float(falls[0])
+    if not release < enabled < disabled or abs(disabled - done) > skew:
+        raise MeasureError(f"enable high from {enabled * 1e6:.3f} to {disabled * 1e6:.3f} us, done at {done * 1e6:.3f} us")
+    return enabled, disabled
+
+
+def search_division(t, lo_ck, lo_div, level, enabled, disabled, start_delay, skew, idle_settle):
+    """LO cycles in each LO/8 period of the search, after checking that lo_div runs only while enabled."""
+    time, (lo, divided) = trace(t, lo_ck, lo_div)
+    lo_edges = rising_crossings(time, lo, level)
+    divided_edges = rising_crossings(time, divided, level)
+    searched = divided_edges[(divided_edges > enabled) & (divided_edges < disabled + skew)]
+    if searched.size == 0 or searched[0] > enabled + start_delay:
+        raise MeasureError(f"lo_div does not start within {start_delay * 1e9:g} ns of enable")
+    if np.any(divided_edges > disabled + skew) or np.any(divided[time > disabled + idle_settle] > level):
+        raise MeasureError("lo_div moves after the prescaler is disabled")
+    if np.any(divided_edges < enabled):
+        raise MeasureError("lo_div rises before the prescaler is enabled")
+    expected = np.count_nonzero((lo_edges > enabled) & (lo_edges < disabled)) / PRESCALE
+    if searched.size < expected - 2:
+        raise MeasureError(f"{searched.size} lo_div edges in the search, about {expected:.0f} expected")
+    _, ratios = division_ratios(lo_edges, searched)
+    if np.any(np.abs(ratios - PRESCALE) > DIVISION_TOLERANCE):
+        raise MeasureError(f"lo_div spans {ratios.min():.3f} to {ratios.max():.3f} LO cycles, {PRESCALE} expected")
+    return ratios

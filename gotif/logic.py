@@ -64,3 +64,4 @@ def search(frequencies_hz: Sequence[float], phase: float = 0.0) -> int:
 
 def if_hz(f_lo_hz: float) -> float:
     return abs(RF_HZ - _frequency(f_lo_hz))
+

@@ -100,3 +100,14 @@ def test_read_refuses_a_short_row(tmp_path):
     path.write_text("time v(a)\n0 1\n1e-9\n")
     with pytest.raises(spice.SimulationError):
         spice.read(path)
+
+
+def test_analysis_time_known_answer():
+    log = "Circuit: * deck\n\nTotal analysis time (seconds) = 839.25\nTotal elapsed time (seconds) = 845.1\n"
+    assert spice.analysis_time(log) == pytest.approx(839.25)
+
+
+@pytest.mark.parametrize("log", ["no rusage here\n", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n"])
+def test_analysis_time_missing_or_twice_fails(log):
+    with pytest.raises(spice.SimulationError):
+        spice.analysis_time(log)

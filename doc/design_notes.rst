@@ -453,3 +453,31 @@ neither saves CPU and the 100 ps step moves the LO by 0.37%. The figures are
 the ``cpu_s`` of ``signoff sim signoff/gotif.toml receiver --corner tt`` and
 of copies of it with the method or the step changed. The budget is not met,
 and 1837 s is the best figure.
+
+Ring spread over process and temperature
+----------------------------------------
+
+The first ring spread 1.70 at word 0 between ss_cold and ff_hot. Its
+starving current followed iref (proportional to T, inverse to the rppd sheet
+resistance), and its bank stage, at 2.7 times the starving current of the
+others, was an unstarved inverter whose delay followed the threshold voltage.
+Its shared bias diodes of 0.25 to 2 um² of gate gave about 4% frequency
+sigma.
+
+The ring now draws its starving current from a replica. A divider of ten equal
+rppd units puts 0.3 vdd on its tap, an amplifier holds the sense node of one
+rppd at the tap, and the current through that rppd (0.3 vdd/R) is mirrored
+into every stage by a reference of 16 starving units (8 in series, 2 wide).
+Since the swing of a starved stage follows vdd as well, the frequency follows
+1/(rppd·C) and loses both the temperature term of iref and most of the supply
+term. Every stage, the bank stage included, is starved, and the bank stage
+has four starving units against two for the others.
+
+Runs of ``tuning`` on the schematic of commit 330d6a3 (``signoff sim
+signoff/gotif.toml tuning``, wire estimates still in) gave f(0) of 382.6 MHz
+(ss_hot) to 535.3 MHz (ff_cold), a spread of 1.40 at word 0 against 1.70
+before, and f(0) of 442.4 MHz at ss_cold and 1.32 V and 498.0 MHz at ff_hot
+and 1.08 V. f(15) was 242.0 to 370.7 MHz and the largest step 15.7 to
+17.7 MHz. Nine mismatch seeds at ss_cold gave f(0) from 378.7 to 394.7 MHz,
+about 1.2% sigma against the 0.7% of the frequency plan; the end-stop bounds
+still hold with that sigma because the spread is 1.40 and not 1.65.

@@ -77,7 +77,7 @@ def rerun(bench, base, folder, corner, passives, iref):
                              capture_output=True, text=True)
         log = run.stdout + run.stderr
     else:
-        (folder / "run.sp").write_text(rewrite((source / "run.sp").read_text(), passives=passives, iref=iref))
+        (folder / "run.sp").write_text(rewrite((source / "run.sp").read_text(), passives=passives, iref=iref, deck=True))
         run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
         log = run.stdout + run.stderr
         (folder / "run.log").write_text(log)
@@ -95,13 +95,14 @@ def job(bench, name):
         return signoff_sim(bench, corner, OUT / bench / name, vdd)
     corner, passives = PASSIVE[name]
     base = OUT / bench / f"base_{corner}"
-    code, _ = signoff_sim(bench, corner, base)
+    code = 0 if reuse and (base / "spec" / bench / corner).is_dir() else signoff_sim(bench, corner, base)[0]
     if code:
         return code, f"base run at {corner} failed, see {base}.log"
     iref = reference(corner_table, corner_table[corner]["temp"], passives)
     return rerun(bench, base, OUT / bench / name, corner, passives, iref)
 
 
+reuse = False
 corner_table = corners()
 bench_table = benches()
 
@@ -110,8 +111,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("benches", nargs="*", default=BENCHES)
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true", help="keep the base runs of an earlier call")
+    parser.add_argument("--only", nargs="*", default=[*SUPPLY, *PASSIVE], help="crossings to run")
     options = parser.parse_args()
-    names = [*SUPPLY, *PASSIVE]
+    global reuse
+    reuse = options.reuse
+    names = options.only
     work = [(bench, name) for bench in options.benches for name in names]
     with ThreadPoolExecutor(options.jobs) as pool:
         results = list(pool.map(lambda item: job(*item), work))
@@ -120,7 +125,7 @@ def main():
     for (bench, name), (code, text) in zip(work, results):
         lines.append(f"{bench} {name} exit {code}: {text}")
     summary = "\n".join(lines) + "\n"
-    (OUT / "summary.txt").write_text(summary)
+    (OUT / f"summary_{'_'.join(options.benches)}.txt").write_text(summary)
     print(summary, end="")
     sys.exit(int(any(code for code, _ in results)))
 

@@ -43,3 +43,15 @@ def test_header_without_the_line_fails():
         rewrite(HEADER.replace(".param vdd=1.08\n", ""), vdd=1.32)
     with pytest.raises(ValueError):
         rewrite(HEADER.replace(".lib /kit/cornerCAP.lib cap_wcs\n", ""), passives="bcs")
+
+
+def test_deck_repeats_its_parameters():
+    deck = HEADER + ".control\n.endc\n.param iref=4.15e-06\n"
+    text = rewrite(deck, iref=5.08e-6, deck=True)
+    assert text.count(".param iref=5.08e-06\n") == 2
+
+
+def test_deck_copies_must_agree():
+    deck = HEADER + ".param iref=1e-06\n"
+    with pytest.raises(ValueError):
+        rewrite(deck, iref=5.08e-6, deck=True)

@@ -64,7 +64,11 @@ def rerun(bench, base, folder, corner, passives, iref):
     source = base / "spec" / bench / corner
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(source / "cells.spice", folder)
+
+    # the deck's own inputs, such as the compiled logic of a co-simulation, come along
+    for item in source.iterdir():
+        if item.is_file() and item.suffix not in (".log", ".txt", ".dat", ".cmd"):
+            shutil.copy(item, folder)
     env = dict(os.environ, HOME=str(base / "spice"), SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=folder.name,
                SIGNOFF_VDD=str(corner_table[corner]["vdd"]), SIGNOFF_TEMP=str(corner_table[corner]["temp"]),
                SIGNOFF_PROCESS=corner_table[corner]["process"], SIGNOFF_SEED="1", SIGNOFF_IREF=str(iref))

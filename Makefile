@@ -24,7 +24,13 @@ build/rtl/calibration.vvp: rtl/calibration.sv
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/oscillator.gds
+layout: build/layout/oscillator.gds build/drawn/oscillator.spice
+
+# the drawn cell's schematic is the netlist without its wire estimates, which extraction replaces
+build/drawn/oscillator.spice: build/netlist/oscillator.spice
+	@mkdir -p $(dir $@)
+	sed -E '/^C[0-9]+ [^ ]+ vss [0-9.]+f m=1$$/d' $< > $@
+	@! grep -q '^C[0-9]' $@ || { echo "$@ still holds an ideal capacitor"; exit 1; }
 
 # Magic leaves EXTBlock off its rppd resistors, so extblock.py adds it to the GDS.
 build/layout/oscillator.gds: $(wildcard layout/*.tcl) layout/extblock.py

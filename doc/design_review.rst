@@ -147,3 +147,136 @@ Second review
      - The agreement bench compares a second level where the amplifier is
        linear (about -75 dBm), also within 2 dB.
      - Not built yet. Listed in the pending list with the model.
+
+Review of the first receiver
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and whether it has run
+   * - R3.1
+     - At ss_hot a -55 dBm tone at a 50 MHz IF gave a noise-free detector
+       step of 31 mV against a threshold of 53 mV, so the chain decoded only
+       near -51.5 dBm there.
+     - serious
+     - Mixer resized for -0.4 to +4.1 dB of conversion gain at a 50 MHz IF,
+       IF amplifier for 48.4 to 53.8 dB from 10 to 50 MHz, threshold 44.0 to
+       47.0 mV over the corners, falling rather than rising with
+       temperature.
+     - Project row ``decode_weak`` (``reception_weak``, a -55 dBm pair with
+       the word whose IF is nearest 50 MHz, noise-free) at ss_hot and
+       ss_cold. Run at ss_hot and ss_cold with the first ring (commit b6c26b1 with the new signal path): decoded at both, step 136.0 and 123.0 mV against thresholds of 32.9 and 32.3 mV at IFs of 43.3 and 40.9 MHz. It runs again in every ``signoff run``.
+   * - R3.2
+     - Ring spread 1.70, and about 4% frequency sigma from small shared bias
+       diodes; 9 of 20 seeds at ss_cold landed the IF above 50 MHz.
+     - serious
+     - Ring starved from an rppd replica, so that its frequency follows
+       1/(rppd·C); bias reference of 16 fingered units. See the design notes
+       (ring spread over process and temperature).
+     - ``tuning`` at five corners in ``signoff run`` and at the crossings in
+       ``make crossings``; ``tuning_in_band_mismatch`` over 20 seeds at
+       ss_cold and ss_hot. Run on the schematic: spread 1.40 at word 0 over the five corners and 1.40 with the crossings included (``make crossings``, ``tuning``); 9 seeds at ss_cold gave about 1.2% sigma against the 0.7% of the plan, which is listed as pending. ``tuning_in_band_mismatch`` runs in every ``signoff run``. On the drawn and extracted ring the frequency is far lower (pending list).
+   * - R3.3
+     - Tuning read word 0 while the ring still settled, and the LO was loaded
+       by 10 fF instead of the mixer.
+     - serious
+     - Word 0 is held 300 ns from power-up, a frequency whose two halves
+       differ by more than 0.1% fails the bench, and the mixer and one
+       prescaler input load the LO.
+     - Unit tests with a drifting sine (``tests/test_oscillation.py``) in
+       every CI; ``tuning_largest_step`` at five corners. Run in every CI.
+   * - R3.4
+     - Measurement code in the benches had no tests, and six one-line
+       mutations of the package passed its tests.
+     - serious
+     - The code is in ``gotif/`` (waveform, tuning, calibration, drift,
+       reception) with known-answer tests and one test for each mutation.
+     - pytest in every CI. Each of the six mutations was applied by hand to
+       a copy and made at least one test fail (run once while the tests were
+       written, not part of CI).
+   * - R3.5
+     - The logic's planted fault had no ``[[fault]]`` entry.
+     - minor
+     - ``tests/faults/strict_threshold.patch`` with ``fails =
+       "spec:logic_bench"``.
+     - The fault check of every ``signoff run``. Run in every ``signoff run``; a second planted fault (bank bits 1 and 2 swapped, caught by ``tuning_monotonic``) and the layout fault (a bank unit on the wrong word, caught by LVS in the oscillator's own configuration) run beside it.
+   * - R3.6
+     - The README's figures cited a run older than the first commit, its CPU
+       table was half blank, its landing margin held only for small steps,
+       and it hid the end stops.
+     - minor
+     - Each figure names its run and commit, the CPU table is full, and the
+       word and end stop of each corner are given.
+     - Read in the README of this commit.
+   * - R3.7
+     - 1 um cap_cmim under the minimum, mixer mirrors off their unit fingers,
+       post-detection corner 245 kHz at ss_hot, IF bench loaded by 10 fF,
+       ``calibration.sp`` naming the kit's path, an unused rsync in CI.
+     - minor
+     - Each mended at its cause; the bank units are 1.15 um, the smallest
+       square that meets the kit's MIM area rule.
+     - DRC of the drawn oscillator in ``signoff run signoff/oscillator.toml``;
+       ``if_response`` at five corners (low-pass 291.9 to 334.9 kHz). ``signoff run signoff/oscillator.toml`` gave no DRC error and an LVS match.
+   * - R3.8
+     - The receiver took 52 min of CPU at tt, and a clean clone's CI failed
+       on a second machine after 89 minutes.
+     - serious
+     - Prescaler and clock gate in transistors, ``option xtrtol=7`` in every
+       deck with XSPICE devices, the pair started soon after ``done``.
+       Trapezoidal integration was tried on every bench and gave at most 5%
+       (design notes).
+     - CPU of every bench at every corner in the README, and the wall time
+       that ``.ci/run`` prints. The receiver still takes 1837 s of CPU at tt against 25 min, after three recorded attempts (design notes), and is listed as pending.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and whether it has run
+   * - R4.1
+     - A ring limited only by its starving current loses about 20% over the
+       supply range, which the locked corners never show.
+     - serious
+     - Frequency set by rppd and capacitance through the replica, so the
+       supply term is small.
+     - ``tuning`` at the supply and passive crossings in ``make crossings``,
+       recorded in the crossing runs document. Run once: f(0) 442.5 MHz at ss_cold and 1.32 V and 498.4 MHz at ff_hot and 1.08 V, and 427.7 to 442.1 MHz at the four passive crossings, all inside the 382.6 to 535.8 MHz of the locked corners (schematic).
+   * - R4.2
+     - The first revised inequality counted mismatch twice.
+     - serious
+     - Bounds F(1 − m) ≥ 358 MHz and S·F(1 + m)/R ≤ 398 MHz.
+     - ``tuning_in_band_mismatch`` and ``tuning_largest_step``. Both run in every ``signoff run`` on the schematic.
+   * - R4.3
+     - A prescaler of kit flip-flops would add 122 devices to every step of
+       the receiver.
+     - serious
+     - Prescaler of true single-phase-clock dividers behind a glitch-free
+       gate, 42 devices.
+     - ``calibration`` at five corners prints the prescaler's fastest
+       toggle and its current. Run at the five corners and at the crossings: fastest toggle 1815 to 2066 MHz against a fastest LO of 535.8 MHz, 5.6 to 9.6 uA while searching.
+   * - R4.4
+     - Where the chain limits, ss_cold can have the smaller step, and the
+       highest in-band IF at ss_hot was 46 MHz.
+     - serious
+     - ``decode_weak`` at ss_hot and ss_cold with the word whose IF is
+       nearest 50 MHz, printing the IF.
+     - ``decode_weak``. Run at ss_hot and ss_cold in every ``signoff run``.
+   * - R4.5
+     - The start-up row covers every word, while tuning powers up at words 0
+       and 15 only.
+     - minor
+     - Reception prints ``startup_ns`` at its loaded word.
+     - ``reception`` at five corners. Run at ss_cold, ss_hot, ff_cold, ff_hot and the two supply crossings: 91.8 to 125.3 ns (``make crossings``).

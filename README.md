@@ -8,68 +8,96 @@ ring oscillator, so the IF is only known to lie between 10 and 50 MHz. A
 wideband IF amplifier, an envelope detector and a clocked comparator turn the
 OOK envelope into data. At reset a successive-approximation search in
 SystemVerilog sets the oscillator's 4-bit capacitor word from a count of the
-LO against the 16 MHz bench clock.
+LO, divided by 8 in a transistor prescaler that runs only during the search,
+against the 16 MHz bench clock.
 
 ```
  rf_in -- match --> mixer --> if_amplifier --> envelope_detector --> comparator --> data_out
         (board)      ^ lo_p, lo_n                 det, ref (replica + dV)  ^ clk
                      |                                                    |
                  oscillator <-- word[3:0] -- calibration logic <-- clk, rst_n
-                     +-- lo_ck ---------------> (gated /8 prescaler, counter, search) --> done
+                     +-- lo_ck --> prescaler (gate, /8) -- lo_div --> (counter, search) --> done
+                                       ^-- enable ---------------------
  iref --> bias --> vbn, vbp to every block
 ```
 
 ## Results
 
-Every figure below is from a simulation of the schematics with estimated wire
-loads; nothing is drawn or extracted yet. Runs: (a) `signoff run
-signoff/gotif.toml` started 2026-12-22 22:08; (f) the same run inside
-`.ci/run` on a clean clone, started 23:19; (b) `signoff sim
-signoff/gotif.toml receiver --corner tt`; (c) `signoff sim signoff/gotif.toml
-calibration --corner tt`; (d) `make drift`; (e) `signoff sim signoff/gotif.toml reception_strong --corner tt`. The pending list in
-`signoff/pending` holds every row that is not met, with its best figure.
+The receiver's rows are judged on the schematics with estimated wire loads.
+The oscillator is also drawn, and its own configuration checks the drawn cell
+(DRC, LVS, extraction and `oscillator_monotonic`), but the extracted ring runs
+far below its schematic, so the receiver's benches still simulate the
+oscillator's schematic (see the pending list). Runs:
 
-| figure | limit | corner | value | status | run |
-|---|---|---|---|---|---|
-| decode from reset (`decode_typical`) | 1 | tt | 1 (word 6) | met | a, b, f |
-| decode with the calibrated word (`decode`) | 1 | all five | 1 at each | met | a |
-| supply current | at most 350 uA | tt | 178.8 uA | met | a |
-| IF after calibration | 10 to 50 MHz | all five | 24.9 (ff_hot) to 40.8 (ss_cold) MHz | met | f |
-| search settling | at most 10 us | all five | 7.36 us at each | met | f |
-| tuning monotonic | 1 | all five | 1 at each | met | a |
-| largest step | at most 30 MHz | all five | 16.4 (ss_cold) to 28.5 (ff_hot) MHz | met | a |
-| oscillator start-up | at most 250 ns | all five | 21.5 (ff_hot) to 40.2 (ss_cold) ns | met | a |
-| monotonic under mismatch | 1, 20 seeds | ss_cold, ss_hot | 1 for all 40 | met | a |
-| IF under mismatch | 10 to 50 MHz, 20 seeds | ss_cold | 18.2 to 62.2 MHz, 9 seeds out | unmet, pending | a |
-| IF under mismatch | 10 to 50 MHz, 20 seeds | ss_hot | 20.4 to 36.6 MHz | met | a |
-| IF gain 10 to 50 MHz | at least 45 dB | all five | 45.5 (ss_hot) to 49.3 (ff_cold) dB | met | a |
-| offset loop phase margin | at least 45 deg | all five | 89.4 to 90.6 deg | met | a |
-| logic bench failures | 0 | tt | 0 of 71 vectors | met | `signoff sim ... logic` |
-| unknown outputs after reset | 0 | tt | 0 | met | `signoff sim ... logic` |
-| strong input, -30 dBm (own row) | 1 | tt | 1 | met | e |
-| model sensitivity | at most -55 dBm | all | no model yet | pending | |
-| model agreement | at most 2 dB | all | no model yet | pending | |
-| flow slack and violations | 0 | tt | no flow yet | pending | |
+- (a) `make crossings` at commit df11f58: base runs of `tuning`, `if_response`, `calibration` and `reception` at ss_cold, ss_hot, ff_cold and ff_hot, and the crossings.
+- (b) `signoff sim signoff/gotif.toml tuning --corner tt` at commit 4b8fd71.
+- (c) `signoff run signoff/oscillator.toml` at commit 5a98255 (drawn and extracted oscillator).
+- (d) `signoff sim signoff/gotif.toml reception_weak` at ss_hot and ss_cold, commit b6c26b1 with the present signal path and the first ring.
+- (e) `signoff sim signoff/gotif.toml if_response` at the five corners and `reception` at tt, signal path of commit 647a2e8 with the first ring.
+- (f) `signoff sim signoff/gotif.toml receiver --corner tt` and `calibration` at commit b62df20 (first ring).
 
-The gain at 370 MHz is 7.9 to 14.7 dB over the corners (a), above the +6 dB
-budget, and the LO at the detector input is 4.0 to 23.8 mV (a). Block currents
-at tt (a) are bias 5.4 uA, mixer 24.7 uA, oscillator 68.9 uA, IF amplifier
-59.3 uA, envelope detector 5.7 uA and comparator 5.4 uA.
+The whole `signoff run` of every configuration is made by `.ci/run`; its
+figures are the sign-off, and `signoff/pending` holds every row and budget
+that is not met, with its best figure.
 
-CPU time of one run of each bench, in seconds:
+| figure | limit | corner | value | run |
+|---|---|---|---|---|
+| decode with the calibrated word (`decode`) | 1 | ss_cold, ss_hot, ff_cold, ff_hot | 1 at each | a |
+| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 136.0 and 123.0 mV, threshold 32.9 and 32.3 mV) | d |
+| decode from reset (`decode_typical`) | 1 | tt | 1 (word 6, first ring) | f |
+| supply current | at most 350 uA | tt | 239.6 uA (first ring, 68.9 uA of it in the ring) | e |
+| IF after calibration | 10 to 50 MHz | ss_cold, ss_hot, ff_cold, ff_hot | 36.6, 25.9, 37.3, 41.6 MHz | a |
+| search settling | at most 10 us | every run | 7.363 us | a |
+| tuning monotonic | 1 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 1 at each | a, b |
+| largest step | at most 30 MHz | five corners | 15.7 (ss_cold) to 16.7 (ff_cold) MHz | a, b |
+| oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns | a, b |
+| IF gain 10 to 50 MHz | at least 45 dB | five corners | 48.4 (ff_hot) to 53.8 (ss_cold) dB | e |
+| offset loop phase margin | at least 45 deg | five corners | 91.2 to 92.9 deg | e |
+| drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c |
+| DRC, LVS of the drawn oscillator | clean, match | | no violation, match | c |
+| model sensitivity, agreement, flow | | | not built yet | pending |
+
+Frequencies of the ring at words 0 and 15, and where the search ends:
+
+| corner | f(0) | f(15) | word, model search | word, calibration | end stop | run |
+|---|---|---|---|---|---|---|
+| tt | 471.8 MHz | 313.2 MHz | 7 | | none | b |
+| ss_cold | 387.7 MHz | 243.0 MHz | 1 | 1 | none | a |
+| ss_hot | 382.6 MHz | 242.0 MHz | 0 | 0 | word 0, every trial failed | a |
+| ff_cold | 535.8 MHz | 370.8 MHz | 14 | 15 | word 15 in calibration | a |
+| ff_hot | 529.4 MHz | 366.4 MHz | 14 | 15 | word 15 in calibration | a |
+| tt, drawn and extracted | 281.2 MHz | 221.0 MHz | | | | c |
+| ss_cold, drawn and extracted | 225.0 MHz | 171.3 MHz | | | | c |
+| ff_hot, drawn and extracted | 324.0 MHz | 260.7 MHz | | | | c |
+
+At an end stop the IF is still in band (25.9 MHz at ss_hot, 37.3 and 41.6 MHz
+at ff_cold and ff_hot), since the frequency plan puts f(0) above 358 MHz at the
+slowest corner and f(15) below 398 MHz at the fastest. The model search and
+the transistor calibration differ by one word at the ff corners, where the
+frequency at words 14 and 15 lies close to the window's edge.
+
+The prescaler draws 5.6 to 9.6 uA while the search runs and under 20 nA
+after `done`, and its first stage toggles up to 1815 to 2066 MHz, against a
+fastest LO of 535.8 MHz (a). Block currents in reception at ss_hot (a) are
+bias 5.5 uA, mixer 50.1 uA, oscillator 66.2 uA, IF amplifier 88.3 uA,
+envelope detector 8.5 uA and comparator 5.4 uA. At ff_hot the whole receiver
+draws 356.9 uA (a), over the 350 uA that the specification sets at tt.
+
+CPU time of one run of each bench, in seconds, with up to ten simulations
+sharing the 8 cores:
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| receiver | 3142 | | | | | b |
-| reception | 1084 | 1047 | 997 | 1330 | 1260 | a |
-| reception_strong | 990 | | | | | e |
-| tuning | 55 | 49 | 68 | 61 | 62 | a |
-| calibration | 807 | | | | | c |
+| receiver | 1837 | | | | | f |
+| reception | | 1460 | 1415 | 1818 | 1703 | a |
+| reception_weak | | 1067 | 1034 | | | d |
+| calibration | 839 | 881 | 853 | 1204 | 1124 | a (tt: f) |
+| tuning | 90 | 78 | 75 | 108 | 100 | a, b |
 | logic | 1 | | | | | |
 
-Blank cells were not timed. The whole of `.ci/run` (f) took 3131 s of wall
-time on 8 cores, over the 45 minutes that CI must keep to, and the receiver
-run from reset is its longest single run.
+Blank cells were not run with the present circuits outside CI. The crossing
+runs are recorded in the crossing runs document, and the layout is shown in
+`doc/plots/oscillator_layout.png`.
 
 ## Operation
 
@@ -78,11 +106,12 @@ settled, then releases it. The search takes 118 cycles of the 16 MHz clock
 (7.4 us) and raises `done`. `data_out` is not valid until `done` is high.
 
 The word is set once, at reset, and the ring's frequency at a fixed word follows
-temperature and supply. The drift run (`make drift`, tt process, schematic, run d of the results)
-measured 0.9 to 1.1 MHz/C and 31 to 43 MHz/V at a fixed word. The search
-leaves the LO at least 6.8 MHz from either edge of its landing window, so the
-host must pulse `rst_n` again after the die temperature has moved by 6 C or
-the supply by 160 mV since the last search.
+temperature and supply. With the first ring the drift run (`make drift`, tt
+process, schematic) measured 0.9 to 1.1 MHz/C and 31 to 43 MHz/V at a fixed
+word, so the host pulses `rst_n` again after the die temperature has moved by
+6 C or the supply by 160 mV since the last search. The margin to the landing
+window's edges depends on the step at the landing word, and the drift of the
+present ring has not been measured yet.
 
 | port | direction | function |
 |---|---|---|
@@ -98,7 +127,11 @@ the supply by 160 mV since the last search.
 
 Every bench is run by `signoff` at the corners of the locked limits, with the
 schematics of the leaf cells and estimated wire loads. Decks use a 50 ps
-maximum step.
+maximum step. The drawn oscillator has a configuration of its own
+(`signoff/oscillator.toml`), which runs DRC, LVS, capacitance extraction and
+`tuning` on the extracted cell at tt, ss_cold and ff_hot. `make crossings`
+runs `tuning`, `if_response`, `calibration` and `reception` once at the
+crossings of the specified ranges, outside CI.
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
@@ -106,6 +139,7 @@ maximum step.
 | calibration | deck | oscillator with its loads and the logic, from power-up to 9 us | settle_us, if_mhz |
 | reception | command | one run stepping the word for the per-word frequencies, the search by the logic model, then the whole receiver with that word from power-up, idle to 3 us, a -50 dBm '1' from 3 to 8 us and a '0' from 8 to 13 us | decoded, supply_ua, block currents, if_mhz, lo_ripple_mv |
 | reception_strong | command, tt | the same with a -30 dBm pair | decoded |
+| reception_weak | command, ss_hot and ss_cold | the same with a -55 dBm pair and the word whose IF lies nearest 50 MHz in the band, noise-free | decoded, if_mhz, step_mv, threshold_mv |
 | tuning | command | power-up runs of 300 ns at words 0 and 15, one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
 | if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg |
 | logic | command, no corners | self-checking bench and reset test of the calibration logic in Icarus | failures, unknown_outputs |
@@ -134,19 +168,20 @@ Only its last line `SIGNOFF PASS` means signed off. While rows of the
 specification stand in `signoff/pending`, it ends with `SIGNOFF OPEN`.
 `.ci/run` installs the Python packages, builds from source, runs `make test`,
 prints the pending list and its own wall time. It also needs ngspice with
-XSPICE `d_cosim`, xschem, Icarus Verilog and the IHP SG13G2 kit under
+XSPICE `d_cosim`, xschem, Icarus Verilog, Magic and the IHP SG13G2 kit under
 `PDK_ROOT` (default `/opt/pdk`).
 
 ## Contents
 
 | path | what it holds |
 |---|---|
-| `circuits/*.sch` | xschem leaf cells: bias, mixer, oscillator, if_amplifier, envelope_detector, comparator |
+| `circuits/*.sch` | xschem leaf cells: bias, mixer, oscillator, prescaler, if_amplifier, envelope_detector, comparator |
+| `layout/` | Magic script that draws the oscillator with the kit's device generators, and the GDS post-step that adds EXTBlock over the rppd resistors |
 | `circuits/gotif.spice` | hand-written top level above the leaves |
 | `circuits/logic.spice` | kit standard cells and bridges between the analog nets and the logic |
-| `rtl/calibration.sv` | prescaler, counter, window timer and search |
+| `rtl/calibration.sv` | counter of the prescaled LO, window timer, search and prescaler enable |
 | `gotif/` | Python logic model and measurement code |
 | `benches/` | ngspice decks and command benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with the shared search vectors in `tests/cases/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, crossing runs, plots |

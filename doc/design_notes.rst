@@ -481,3 +481,21 @@ and 1.08 V. f(15) was 242.0 to 370.7 MHz and the largest step 15.7 to
 17.7 MHz. Nine mismatch seeds at ss_cold gave f(0) from 378.7 to 394.7 MHz,
 about 1.2% sigma against the 0.7% of the frequency plan; the end-stop bounds
 still hold with that sigma because the spread is 1.40 and not 1.65.
+
+Wiring of the drawn ring
+------------------------
+
+The first drawing of the oscillator puts the bank below the three ring stages
+and runs the ring nodes on metal4 trunks across the stages, beside the bias
+lines. Extraction (``signoff run signoff/oscillator.toml``, capacitance only)
+found 592 fF of wiring in the cell, about 70 fF of it on the six ring nodes
+(20.8 fF on rp1, 18.0 fF on rn1, 6.2 to 9.6 fF on the others) where the
+schematic estimated 22 fF. The extracted ring ran at 281.2 and 221.0 MHz at
+words 0 and 15 at tt, against 471.6 and 313.2 MHz on the schematic, so the
+tuning ratio fell from 1.51 to 1.27. A sense resistor of 156 um instead of
+258 um brought f(0) at tt to 403 MHz, but the ring then spread 1.79 between
+ss_hot (282 MHz) and ff_cold (506 MHz), and it was not kept. The cure is a
+drawing with the bank against the first stage's outputs and short ring-node
+routing away from the bias lines, then re-centring on the extracted cell.
+Until then the receiver's benches simulate the oscillator's schematic with
+its wire estimates.

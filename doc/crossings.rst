@@ -7,8 +7,9 @@ transistors cold at 1.32 V and fast transistors hot at 1.08 V, which widen
 the ring's spread most, and each transistor corner with the other passive
 corner (slow with bcs, fast with wcs), with the reference current that its
 temperature and resistor corner give. Each block's shortest bench ran once
-at each crossing with ``make crossings`` (``benches/crossings.py``) at commit
-df11f58, on the schematics with estimated wire loads. The base runs at the
+at each crossing with ``make crossings`` (``benches/crossings.py``) on the circuits
+of commit df11f58 (the base runs started from 4b8fd71, whose circuits are the
+same), on the schematics with estimated wire loads. The base runs at the
 locked corners are listed beside them. Every run is listed, failures too.
 
 Oscillator

@@ -29,12 +29,13 @@ The oscillator is also drawn, and its own configuration checks the drawn cell
 far below its schematic, so the receiver's benches still simulate the
 oscillator's schematic (see the pending list). Runs:
 
-- (a) `make crossings` at commit df11f58: base runs of `tuning`, `if_response`, `calibration` and `reception` at ss_cold, ss_hot, ff_cold and ff_hot, and the crossings.
+- (a) `make crossings` on the circuits of commit df11f58 (the base runs started from 4b8fd71, whose circuits are the same): base runs of `tuning`, `if_response`, `calibration` and `reception` at ss_cold, ss_hot, ff_cold and ff_hot, and the crossings.
 - (b) `signoff sim signoff/gotif.toml tuning --corner tt` at commit 4b8fd71.
 - (c) `signoff run signoff/oscillator.toml` at commit 5a98255 (drawn and extracted oscillator).
 - (d) `signoff sim signoff/gotif.toml reception_weak` at ss_hot and ss_cold, commit b6c26b1 with the present signal path and the first ring.
 - (e) `signoff sim signoff/gotif.toml if_response` at the five corners and `reception` at tt, signal path of commit 647a2e8 with the first ring.
 - (f) `signoff sim signoff/gotif.toml receiver --corner tt` and `calibration` at commit b62df20 (first ring).
+- (g) `.ci/run` on a clean clone of commit 6bcc8cc: SIGNOFF OPEN for the receiver, with only the model, agreement and flow rows failing, and SIGNOFF PASS for the drawn oscillator, in 5189 s of wall time.
 
 The whole `signoff run` of every configuration is made by `.ci/run`; its
 figures are the sign-off, and `signoff/pending` holds every row and budget
@@ -45,7 +46,8 @@ that is not met, with its best figure.
 | decode with the calibrated word (`decode`) | 1 | ss_cold, ss_hot, ff_cold, ff_hot | 1 at each | a |
 | decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 136.0 and 123.0 mV, threshold 32.9 and 32.3 mV) | d |
 | decode from reset (`decode_typical`) | 1 | tt | 1 (word 6, first ring) | f |
-| supply current | at most 350 uA | tt | 239.6 uA (first ring, 68.9 uA of it in the ring) | e |
+| supply current | at most 350 uA | tt | 258.6 uA | g |
+| IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds | g |
 | IF after calibration | 10 to 50 MHz | ss_cold, ss_hot, ff_cold, ff_hot | 36.6, 25.9, 37.3, 41.6 MHz | a |
 | search settling | at most 10 us | every run | 7.363 us | a |
 | tuning monotonic | 1 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 1 at each | a, b |

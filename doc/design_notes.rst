@@ -3,7 +3,7 @@ Design notes
 
 Each failure met while the blocks were designed is kept here with its cause
 and its fix. Every figure is from a simulation of the schematics, at tt unless
-a corner is named. Where a note names no bench, the figure comes from a
+a corner is named, except where a note names the extracted layout. Where a note names no bench, the figure comes from a
 transient, AC or operating-point run of that block alone, made outside CI
 while it was designed and not kept in the repository.
 

@@ -468,9 +468,13 @@ The ring now draws its starving current from a replica. A divider of ten equal
 rppd units puts 0.3 vdd on its tap, an amplifier holds the sense node of one
 rppd at the tap, and the current through that rppd (0.3 vdd/R) is mirrored
 into every stage by a reference of 16 starving units (8 in series, 2 wide).
-Since the swing of a starved stage follows vdd as well, the frequency follows
-1/(rppd·C) and loses both the temperature term of iref and most of the supply
-term. Every stage, the bank stage included, is starved, and the bank stage
+The frequency then follows 1/(rppd·C) and loses the temperature term of
+iref. The supply term was expected to cancel too, since the swing of a starved
+stage follows vdd, but it does not: at a fixed word the drift run (``make
+drift``, tt, schematic, commit 9bf5640) measured -0.04 MHz/C and 151 to
+159 MHz/V, against 0.9 to 1.1 MHz/C and 31 to 43 MHz/V for the first ring.
+The host therefore repeats the search after a supply change of 100 mV, while
+temperature alone needs no new search. Every stage, the bank stage included, is starved, and the bank stage
 has four starving units against two for the others.
 
 Runs of ``tuning`` on the schematic of commit 330d6a3 (``signoff sim

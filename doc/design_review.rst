@@ -115,12 +115,17 @@ Second review
        or land on the LO while ``done`` stays high.
      - serious
      - ``data_out`` is valid only while ``done`` is high, and the host pulses
-       ``rst_n`` after a change of 6 C or 160 mV since the last search. A ring
-       that drifts less, or a search repeated by the logic, is still open.
+       ``rst_n`` after the supply has moved by 100 mV since the last search.
+       With the ring biased from the rppd replica the temperature term is
+       gone, but the supply term is four times that of the first ring. A
+       ring that drifts less with the supply, or a search repeated by the
+       logic, is still open.
      - ``make drift`` (``benches/drift.py``, tt process, schematic) held
-       the word found at 0 C and 1.08 V and at 85 C and 1.32 V and measured
-       0.9 to 1.1 MHz/C and 31 to 43 MHz/V. The case holds. Still open and
-       listed as pending.
+       the word found at 0 C and 1.08 V and at 85 C and 1.32 V. The first
+       ring moved 0.9 to 1.1 MHz/C and 31 to 43 MHz/V, the present one
+       (commit 9bf5640) -0.04 MHz/C and 151 to 159 MHz/V, so the IF stays in
+       band for a supply change of 101 mV (word found at 0 C and 1.08 V) and
+       119 mV (85 C and 1.32 V). Run, and the limit is stated in the README.
    * - R2.2
      - Four first-order stages holding 45 dB at 50 MHz still have gain at
        the LO, and the LO ripple that reaches the detector shifts its output.

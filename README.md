@@ -36,6 +36,7 @@ oscillator's schematic (see the pending list). Runs:
 - (e) `signoff sim signoff/gotif.toml if_response` at the five corners and `reception` at tt, signal path of commit 647a2e8 with the first ring.
 - (f) `signoff sim signoff/gotif.toml receiver --corner tt` and `calibration` at commit b62df20 (first ring).
 - (g) `.ci/run` on a clean clone of commit 6bcc8cc: SIGNOFF OPEN for the receiver, with only the model, agreement and flow rows failing, and SIGNOFF PASS for the drawn oscillator, in 5189 s of wall time.
+- (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
 
 The whole `signoff run` of every configuration is made by `.ci/run`; its
 figures are the sign-off, and `signoff/pending` holds every row and budget
@@ -95,6 +96,7 @@ sharing the 8 cores:
 | reception_weak | | 1067 | 1034 | | | d |
 | calibration | 839 | 881 | 853 | 1204 | 1124 | a (tt: f) |
 | tuning | 90 | 78 | 75 | 108 | 100 | a, b |
+| drift | 451 | | | | | h |
 | logic | 1 | | | | | |
 
 Blank cells were not run with the present circuits outside CI. The crossing
@@ -108,12 +110,12 @@ settled, then releases it. The search takes 118 cycles of the 16 MHz clock
 (7.4 us) and raises `done`. `data_out` is not valid until `done` is high.
 
 The word is set once, at reset, and the ring's frequency at a fixed word follows
-temperature and supply. With the first ring the drift run (`make drift`, tt
-process, schematic) measured 0.9 to 1.1 MHz/C and 31 to 43 MHz/V at a fixed
-word, so the host pulses `rst_n` again after the die temperature has moved by
-6 C or the supply by 160 mV since the last search. The margin to the landing
-window's edges depends on the step at the landing word, and the drift of the
-present ring has not been measured yet.
+the supply. The drift run (`make drift`, tt process, schematic, commit 9bf5640)
+held the word found at 0 C and 1.08 V and the word found at 85 C and 1.32 V
+at the other conditions and measured -0.04 MHz/C and 151 to 159 MHz/V. The
+temperature range of 0 to 85 C moves the LO by less than 4 MHz, so a change
+of temperature alone needs no new search, but the host pulses `rst_n` again
+after the supply has moved by 100 mV since the last search.
 
 | port | direction | function |
 |---|---|---|

@@ -489,17 +489,53 @@ still hold with that sigma because the spread is 1.40 and not 1.65.
 Wiring of the drawn ring
 ------------------------
 
-The first drawing of the oscillator puts the bank below the three ring stages
-and runs the ring nodes on metal4 trunks across the stages, beside the bias
-lines. Extraction (``signoff run signoff/oscillator.toml``, capacitance only)
-found 592 fF of wiring in the cell, about 70 fF of it on the six ring nodes
-(20.8 fF on rp1, 18.0 fF on rn1, 6.2 to 9.6 fF on the others) where the
-schematic estimated 22 fF. The extracted ring ran at 281.2 and 221.0 MHz at
-words 0 and 15 at tt, against 471.6 and 313.2 MHz on the schematic, so the
-tuning ratio fell from 1.51 to 1.27. A sense resistor of 156 um instead of
-258 um brought f(0) at tt to 403 MHz, but the ring then spread 1.79 between
-ss_hot (282 MHz) and ff_cold (506 MHz), and it was not kept. The cure is a
-drawing with the bank against the first stage's outputs and short ring-node
-routing away from the bias lines, then re-centring on the extracted cell.
-Until then the receiver's benches simulate the oscillator's schematic with
-its wire estimates.
+The first drawing of the oscillator put the bank below the three ring stages
+and ran the ring nodes on metal4 trunks at the edge of each slice, beside the
+bias lines. Extraction (``signoff run signoff/oscillator.toml``, capacitance
+only) found about 70 fF of wiring on the six ring nodes (20.8 fF on rp1,
+18.0 fF on rn1, 6.2 to 9.6 fF on the others) where the schematic estimated
+22 fF, and the extracted ring ran at 281.2 and 221.0 MHz at words 0 and 15 at
+tt, against 471.6 and 313.2 MHz on the schematic.
+
+The present drawing stands the link trunks on the inverters' input vias, runs
+the wrap from stage 3 back to stage 1 on metal5 one pitch further out, and
+brings each side of the bank up on TopMetal2 straight over its own column of
+units, with one metal4 run to stage 1's drains. The column pitch of the bank
+is 3.45 um, the least that keeps TopMetal1 space beside the spines' via
+pads. The wiring is now 17.5 fF on rp1, 15.6 fF on rn1, 4.2 and 4.3 fF on
+stage 2 and 6.8 and 7.0 fF on stage 3. Most of what is left on stage 1 lies in
+the bank itself: its top-plate joins and spines couple about 8 fF to the
+substrate, 3.1 fF to the other side and 3.2 fF to the bottom plates. The run
+of ``signoff run signoff/oscillator.toml`` on the commit that brought this
+drawing gave DRC and LVS clean and f(0) and f(15) of 338.3 and 258.8 MHz at tt,
+268.8 and 198.4 MHz at ss_cold and 390.0 and 305.7 MHz at ff_hot.
+
+The search needs f(0) of at least 358 MHz at the slowest case and f(15) of
+at most 398 MHz at the fastest, so the tuning ratio f(0)/f(15) must be at
+least 0.9 times the spread, about 1.35 at a spread of 1.40 once the mismatch
+is added. The bank of minimum units switches about 17 fF on each side, while
+stage 1's nodes carry about 27 fF that do not switch and the other stages 9
+to 12 fF each, so the extracted ratio is 1.27 to 1.31. Four attempts to
+re-centre the drawn ring failed:
+
+1. A sense resistor of 156 um instead of 258 um (first drawing) brought f(0)
+   at tt to 403 MHz, but the ring spread 1.79 between ss_hot (282 MHz) and
+   ff_cold (506 MHz).
+2. Equal currents in every stage, by starving devices of 2.7 um in each stage
+   (first drawing, extracted netlist with the devices resized): 452.3 and
+   344.2 MHz at tt, 557.4 and 435.8 MHz at ff_cold and about 333 MHz at
+   word 0 at ss_hot, a spread of 1.67 and a ratio of 1.31. At ss_hot the
+   tuning bench stopped because word 0 still moved by 0.15% over its hold.
+3. Three times the starving current in stages 2 and 3, alone and with 1.5
+   times wider inverter and latch devices (same method): 506.0 and 395.1 MHz,
+   and 509.6 and 406.0 MHz at tt, with spreads of 1.85 and 1.73 (358 and
+   370 MHz at ss_hot, 663.4 and 641.8 MHz at ff_cold).
+4. The present drawing, above: the ratio rose from 1.27 to 1.31 but f(0) at
+   ss_cold is 268.8 MHz.
+
+More current restores the frequency only by taking the stages out of the
+starved regime, where the spread grows past 1.65, and it leaves the ratio
+near 1.3. Meeting both needs about half of the fixed capacitance on stage 1,
+that is a bank whose top plates join over much shorter distances than a 4 by
+8 array with a ring of dummies allows. Until then the receiver's benches
+simulate the oscillator's schematic with its wire estimates.

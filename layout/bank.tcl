@@ -1,4 +1,5 @@
-set column_pitch 3.6
+# closest pitch that keeps topmetal1 space beside the topvia2 pads of the spines
+set column_pitch 3.45
 set row_pitch 5.0
 set unit_size 1.15
 set switch_w 0.15
@@ -157,18 +158,16 @@ proc bank {x0 y0} {
         rect m6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] [expr {$yc + $row_pitch}]
     }
 
-    # each top plate net goes up to topmetal2 and along the dummy column to the top of the bank
+    # each side rises on topmetal2 straight over its own column of units to the top of the bank;
+    # the p spine crosses the one n unit of the first column
     set ceiling [expr {$y0 + 6 * $row_pitch}]
     set spines {}
-    foreach side {p n} exits {{0 0 3 0} {2 7}} dummy_column {0 9} {
-        lassign [unit_centre $x0 $y0 0 $dummy_column] xspine
-        set lowest $ceiling
-        foreach {row column} $exits {
+    foreach side {p n} exits {{1 3} {3}} column {0 7} {
+        lassign [unit_centre $x0 $y0 [expr {[lindex $exits 0] + 1}] [expr {$column + 1}]] xspine lowest
+        foreach row $exits {
             lassign [unit_centre $x0 $y0 [expr {$row + 1}] [expr {$column + 1}]] xc yc
             square m6 $xc $yc 1.9
             square via6 $xc $yc 1.9
-            wire m7 2.0 $xc $yc $xspine $yc
-            set lowest [expr {min($lowest, $yc)}]
         }
         wire m7 2.0 $xspine $lowest $xspine $ceiling
         dict set spines $side $xspine

@@ -12,6 +12,13 @@ proc trunk {x y1 y2} {
     square via3 $x $y2 0.2
 }
 
+# the wrap runs on metal5, clear of the metal4 links beside it
+proc wrap {x y1 y2} {
+    wire m5 0.3 $x $y1 $x $y2
+    stack $x $y1 3 5
+    stack $x $y2 3 5
+}
+
 # bias decoupling: bias_p to vss and to vdd above the resistors, bias_n to vss beside its source
 proc decoupling {axis columns resistors source} {
     set rail [expr {[dict get $resistors top] - 0.25}]
@@ -91,7 +98,7 @@ proc draw {} {
             trunk $link [dict get [lindex $slices $k] $side] [dict get [lindex $slices [expr {$k + 1}]] input]
         }
         trunk $link [dict get [lindex $slices 2] $side] [dict get $buffer input]
-        trunk [expr {$axis + $s * [dict get $columns wrap]}] [dict get [lindex $slices 0] input] \
+        wrap [expr {$axis + $s * [dict get $columns wrap]}] [dict get [lindex $slices 0] input] \
             [dict get [lindex $slices 2] $side]
 
         # bias lines down every slice
@@ -111,8 +118,10 @@ proc draw {} {
         set landing [expr {[dict get $bank top] + 2.0}]
         wire m7 2.0 $spine [dict get $bank top] $spine $landing
         stack $spine $landing 4 7
-        wire m4 0.3 $spine $landing $link $landing
-        wire m4 0.3 $link $landing $link [dict get [lindex $slices 0] $side]
+        set drain [dict get [lindex $slices 0] drains $side]
+        wire m4 0.3 $spine $landing $drain $landing
+        wire m4 0.3 $drain $landing $drain [dict get [lindex $slices 0] $side]
+        square via3 $drain [dict get [lindex $slices 0] $side] 0.2
 
         # supply straps joining the rails, vss down to the bank's substrate ring
         set xvss [expr {$axis + $s * [dict get $columns vss]}]

@@ -120,9 +120,15 @@ proc ring_columns {} {
     set u2 [expr {$u1 + $latch / 2.0 + $device_gap + $inverter / 2.0}]
     set inner [expr {$u2 + $inverter / 2.0 + $device_gap}]
     set jog [expr {$inner + $starve + 0.6}]
-    set edge [expr {$jog + 0.3}]
     set places [dict create latch $u1 inverter $u2 starve_inner $inner jog $jog]
-    foreach name {link wrap gap bias_p bias_n vss vdd} {
+
+    # link trunks on the inverters' input vias and the wrap one pitch further out, over the starving devices
+    dict set places link [expr {$u2 + 0.5}]
+    dict set places wrap [expr {$u2 + 0.5 + $trunk_pitch}]
+
+    # bias lines and straps stay two trunk pitches out, where the bias decoupling expects them
+    set edge [expr {$jog + 0.3 + 2 * $trunk_pitch}]
+    foreach name {gap bias_p bias_n vss vdd} {
         set edge [expr {$edge + $trunk_pitch}]
         dict set places $name $edge
     }
@@ -255,7 +261,7 @@ proc stage {index x y columns} {
 
     rails $rows [expr {$x - [dict get $columns vdd] - 0.3}] [expr {$x + [dict get $columns vdd] + 0.3}]
     return [dict merge $rows [dict create input $input_track p $p_track n $n_track \
-        bias_p $bias_p_track bias_n $bias_n_track]]
+        bias_p $bias_p_track bias_n $bias_n_track drains [dict create p [dict get $outputs p] n [dict get $outputs n]]]]
 }
 
 # an unstarved inverter on the rails, drain on the inner side; returns its drain and gate places

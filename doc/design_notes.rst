@@ -506,8 +506,7 @@ pads. The wiring is now 17.5 fF on rp1, 15.6 fF on rn1, 4.2 and 4.3 fF on
 stage 2 and 6.8 and 7.0 fF on stage 3. Most of what is left on stage 1 lies in
 the bank itself: its top-plate joins and spines couple about 8 fF to the
 substrate, 3.1 fF to the other side and 3.2 fF to the bottom plates. The run
-of ``signoff run signoff/oscillator.toml`` on the commit that brought this
-drawing gave DRC and LVS clean and f(0) and f(15) of 338.3 and 258.8 MHz at tt,
+of ``signoff run signoff/oscillator.toml`` at commit d317e0d gave DRC and LVS clean and f(0) and f(15) of 338.3 and 258.8 MHz at tt,
 268.8 and 198.4 MHz at ss_cold and 390.0 and 305.7 MHz at ff_hot.
 
 The search needs f(0) of at least 358 MHz at the slowest case and f(15) of

@@ -31,7 +31,7 @@ oscillator's schematic (see the pending list). Runs:
 
 - (a) `make crossings` on the circuits of commit df11f58 (the base runs started from 4b8fd71, whose circuits are the same): base runs of `tuning`, `if_response`, `calibration` and `reception` at ss_cold, ss_hot, ff_cold and ff_hot, and the crossings.
 - (b) `signoff sim signoff/gotif.toml tuning --corner tt` at commit 4b8fd71.
-- (c) `signoff run signoff/oscillator.toml` at commit 5a98255 (drawn and extracted oscillator).
+- (c) `signoff run signoff/oscillator.toml` at commit d317e0d (drawn and extracted oscillator).
 - (d) `signoff sim signoff/gotif.toml reception_weak` at ss_hot and ss_cold, commit b6c26b1 with the present signal path and the first ring.
 - (e) `signoff sim signoff/gotif.toml if_response` at the five corners and `reception` at tt, signal path of commit 647a2e8 with the first ring.
 - (f) `signoff sim signoff/gotif.toml receiver --corner tt` and `calibration` at commit b62df20 (first ring).
@@ -69,9 +69,9 @@ Frequencies of the ring at words 0 and 15, and where the search ends:
 | ss_hot | 382.6 MHz | 242.0 MHz | 0 | 0 | word 0, every trial failed | a |
 | ff_cold | 535.8 MHz | 370.8 MHz | 14 | 15 | word 15 in calibration | a |
 | ff_hot | 529.4 MHz | 366.4 MHz | 14 | 15 | word 15 in calibration | a |
-| tt, drawn and extracted | 281.2 MHz | 221.0 MHz | | | | c |
-| ss_cold, drawn and extracted | 225.0 MHz | 171.3 MHz | | | | c |
-| ff_hot, drawn and extracted | 324.0 MHz | 260.7 MHz | | | | c |
+| tt, drawn and extracted | 338.3 MHz | 258.8 MHz | | | | c |
+| ss_cold, drawn and extracted | 268.8 MHz | 198.4 MHz | | | | c |
+| ff_hot, drawn and extracted | 390.0 MHz | 305.7 MHz | | | | c |
 
 At an end stop the IF is still in band (25.9 MHz at ss_hot, 37.3 and 41.6 MHz
 at ff_cold and ff_hot), since the frequency plan puts f(0) above 358 MHz at the

@@ -486,6 +486,37 @@ and 1.08 V. f(15) was 242.0 to 370.7 MHz and the largest step 15.7 to
 about 1.2% sigma against the 0.7% of the frequency plan; the end-stop bounds
 still hold with that sigma because the spread is 1.40 and not 1.65.
 
+Frequency mismatch of the ring
+------------------------------
+
+Nine mismatch seeds of ``tuning`` at ss_cold (``signoff sim
+signoff/gotif.toml tuning --corner ss_cold --samples 9``, schematic, commit
+9bf5640, f(0) read over 250 to 300 ns of the word-0 hold) give 378.7 to
+394.7 MHz, a sigma of 1.16% against the 0.7% of the frequency plan. Each
+attempt below changed one group of devices and ran the same nine seeds:
+
+===================================================  ==========  =======
+change                                               mean f(0)   sigma
+===================================================  ==========  =======
+none                                                 386.5 MHz   1.16%
+starving, reference, copy and diode units 2x area    411.6 MHz   1.08%
+inverter and latch devices twice as wide             261.5 MHz   1.32%
+amplifier pair 12u/2u and loads 2u/8u                386.8 MHz   1.12%
+sense resistor 1 um wide and 516 um long             383.4 MHz   1.18%
+===================================================  ==========  =======
+
+The larger starving units are 0.85 um wide and 0.7 um (pmos) or 1.4 um (nmos)
+long. The seeds keep the same order in every run (seed 3 slowest, seed 6 fastest),
+so one shared term dominates and none of these groups is it. A probe of
+seeds 3 and 6 found the sense node 8.7 and 4.9 mV below the divider tap, with
+bias_p at 265.1 and 258.3 mV, so the replica loop's finite gain turns the
+mismatch of the reference chain into a 1.2% difference of the starving
+current between those two seeds. A loop with more gain (a second stage in the
+amplifier) is the next step and has not been tried. With 1.2% the end-stop
+bounds still hold, because the spread is 1.40 and not 1.65, and
+``tuning_in_band_mismatch`` is met over 40 seeds. None of the changes was
+kept.
+
 Wiring of the drawn ring
 ------------------------
 

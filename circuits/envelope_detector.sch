@@ -209,16 +209,16 @@ C {sg13g2_pr/rppd.sym} 1200 960 0 0 {name=R4 w=0.5u l=315.2u model=rppd body=vss
 C {lab_pin.sym} 1200 930 0 1 {name=l141 sig_type=std_logic lab=matched}
 C {lab_pin.sym} 1200 990 0 1 {name=l142 sig_type=std_logic lab=det}
 T {post-detection low-pass near 300 khz} 1230 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=M12 l=9u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=M12 l=9u w=25.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 1 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1120 0 0 {name=l144 sig_type=std_logic lab=det}
 C {lab_pin.sym} 20 1150 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1120 0 1 {name=l146 sig_type=std_logic lab=vdd}
-T {gate capacitor, its oxide moves against rppd over the corners} 30 1160 0 0 0.2 0.2 {}
+T {gate capacitor, its oxide moves against rppd; width centres the corner over the passive crossings} 30 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 240 1120 0 0 {name=R6 w=0.5u l=315.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 1090 0 1 {name=l147 sig_type=std_logic lab=threshold}
 C {lab_pin.sym} 240 1150 0 1 {name=l148 sig_type=std_logic lab=ref}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1120 0 0 {name=M13 l=9u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1120 0 0 {name=M13 l=9u w=25.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 1090 0 1 {name=l149 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 1120 0 0 {name=l150 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 500 1150 0 1 {name=l151 sig_type=std_logic lab=vdd}

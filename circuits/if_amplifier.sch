@@ -49,10 +49,10 @@ T {cross-coupled, cancels most of the pair's gate-drain capacitance} 30 200 0 0 
 C {sg13g2_pr/cap_cmim.sym} 240 160 0 0 {name=C12 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 130 0 1 {name=l21 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 240 190 0 1 {name=l22 sig_type=std_logic lab=s1_n}
-C {sg13g2_pr/cap_cmim.sym} 480 160 0 0 {name=C15 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 160 0 0 {name=C15 model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 130 0 1 {name=l23 sig_type=std_logic lab=s1_n}
 C {lab_pin.sym} 480 190 0 1 {name=l24 sig_type=std_logic lab=s1_p}
-T {lo pole across the stage 1 outputs} 510 200 0 0 0.2 0.2 {}
+T {lo pole across the stage 1 outputs, where it costs least at 50 MHz} 510 200 0 0 0.2 0.2 {}
 C {capa.sym} 720 160 0 0 {name=C13 m=1 value=2f}
 C {lab_pin.sym} 720 130 0 1 {name=l25 sig_type=std_logic lab=s1_n}
 C {lab_pin.sym} 720 190 0 1 {name=l26 sig_type=std_logic lab=vss}

@@ -143,9 +143,17 @@ IF amplifier and detector
 The gain holds the specification's 45 dB at every crossing. With bcs passives
 at the slow corners the post-detection corner rises to 355.0 and 357.6 kHz,
 above the 250 to 350 kHz of the level plan, since the low-pass resistors are
-rppd; this is listed as pending. The gain at 370 MHz of 6.47 dB at ss_cold
-with bcs passives is over the +6 dB budget, as at ff_cold on the locked
-corners, and stands in the same pending row.
+rppd. The gain at 370 MHz of 6.47 dB at ss_cold with bcs passives is over the
++6 dB budget, as it was at ff_cold on the locked corners.
+
+The detector's gate capacitors were then made 5.8% wider and C15 across the
+IF amplifier's stage 1 outputs 4.4 um square, and ``python3
+benches/crossings.py if_response`` ran again on those circuits. Every
+crossing exited 0 with the IF gain 47.58 dB (ff_hot, 1.08 V) to 55.16 dB
+(ss_cold, 1.32 V), gain at 370 MHz at most 3.50 dB (ss_cold, bcs), the
+post-detection corner 260.1 kHz (ff_cold, wcs) to 338.0 kHz (ss_cold, bcs),
+and phase margin 91.10 to 93.12 degrees, so both budgets now hold at the
+crossings.
 
 Prescaler and calibration logic
 -------------------------------

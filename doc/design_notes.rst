@@ -141,6 +141,19 @@ An RC between IF stages costs about 0.2 dB at 50 MHz for each dB it takes at
 detector is 10.8 to 11.9 mV peak, which holds only for an LO near 370 MHz
 (17.6 mV at 340 MHz).
 
+Later changes to the IF amplifier brought the gain at 370 MHz back up to
+7.85 dB at ff_cold, and the LO at the detector to 16.1 and 16.2 mV at the ff
+corners. Both RC sections already had a pole each (100 um of rppd and a
+3.5 um cap_cmim after stages 2 and 3). Larger capacitors there (4 um) took
+2.4 dB at 370 MHz but 0.9 to 2.0 dB from the band, which left ff_hot at
+47.5 dB. Stage 1 has the highest pole in the chain, so the capacitor C15
+across its outputs costs far less at 50 MHz: at 4 um it left ff_cold only
+0.2 dB under the budget, and at 4.4 um it takes 2.7 to 2.9 dB at 370 MHz for
+0.15 to 0.36 dB of the band. The gain at 370 MHz is now -8.0 to 4.95 dB over
+the five corners (``if_response``) and at most 3.5 dB at the crossings, and
+``reception`` puts 11.8 and 12.1 mV of LO on the detector at ff_cold and
+ff_hot.
+
 Offset loop saturated by the bench
 ----------------------------------
 
@@ -257,8 +270,8 @@ corners, against 7.9 to 14.7 dB before.
 IF gain over temperature
 ------------------------
 
-The IF gain from 10 to 50 MHz is lowest at ff_hot (48.4 dB) and highest at
-ss_cold (53.8 dB) in ``if_response``. In weak inversion gm·R holds over the
+The IF gain from 10 to 50 MHz is lowest at ff_hot (48.3 dB) and highest at
+ss_cold (53.5 dB) in ``if_response``. In weak inversion gm·R holds over the
 corners, but the 0.25 um pairs have an output conductance of 1.4 to 1.8 times
 their current per volt, and since I·R rises with T their own output
 resistance loads each stage harder when hot.
@@ -285,11 +298,11 @@ PTAT part at the tap. The threshold falls slightly with temperature.
 =======  ==============  ================
 corner   threshold       low-pass corner
 =======  ==============  ================
-tt       45.77 mV        311.8 kHz
-ss_cold  46.96 mV        293.9 kHz
-ss_hot   46.18 mV        291.9 kHz
-ff_cold  44.89 mV        334.9 kHz
-ff_hot   43.97 mV        334.9 kHz
+tt       45.76 mV        294.7 kHz
+ss_cold  46.96 mV        277.7 kHz
+ss_hot   46.18 mV        275.9 kHz
+ff_cold  44.88 mV        316.6 kHz
+ff_hot   43.96 mV        316.6 kHz
 =======  ==============  ================
 
 Both columns are from ``signoff sim signoff/gotif.toml if_response --corner
@@ -305,6 +318,12 @@ window (AC of the detector driven in common mode). The low-pass capacitors
 are now PMOS gate capacitors to vdd, whose oxide moves by 4% against the
 resistors, which gives the column above. Their gate current reaches 15 nA per
 100 um² at ff_hot and is alike on det and ref.
+
+With bcs passives at the slow corners the corner reached 355.0 and
+357.6 kHz (crossing runs). The gate capacitors M12 and M13 are now 5.8%
+wider (25.4 um), which lowers the corner by that ratio everywhere: 275.9 to
+316.6 kHz at the five corners and 260.1 to 338.0 kHz at the crossings
+(``python3 benches/crossings.py if_response``).
 
 Comparator offset
 -----------------
@@ -359,6 +378,24 @@ estimate (``.noise`` with both LO gates held at vdd, 100 kHz to 2 GHz) to
 met. ss_cold is the highest-gain corner. Most of the noise comes from the
 stage 1 pair and its loads and from the mixer loads, and a quarter of its
 power lies below 10 MHz, inside the offset loop's passband.
+
+With ideal noiseless resistors put in place of each group in turn (the same
+``.noise`` deck, which is not committed), the mixer loads give 41% of the
+output noise power at ss_cold, the stage 1 loads 6% and the bench's 5 kOhm
+LO-gate resistors 5%, and most of the rest comes from the stage 1 pair. Three
+attempts, each run at the five corners with ``if_response`` and with the
+noise deck at tt and ss_cold, on top of the kept C15 (62.5 and 73.7 mV):
+
+1. A faster offset loop (C5 of 19.5 um, high-pass corner 1.0 to 2.1 MHz)
+   gave 62.2 and 73.6 mV, since the band gain rose by 0.2 dB.
+2. Larger capacitors in the second RC section (4 um) gave 60.5 and 70.8 mV
+   but took 0.5 to 0.7 dB from the band at every corner.
+3. A stage 1 pair 1.5 times wider at the same current, with shorter loads to
+   hold the gain, raised its gm by 9% and gave 61.8 and 73.2 mV.
+
+None was kept. The budget is set for the highest-gain corner, and the band
+gain spreads from 48.3 dB (ff_hot) to 53.5 dB (ss_cold), so meeting it needs
+a flatter gain over the corners or quieter mixer loads.
 
 Prescaler device widths
 -----------------------

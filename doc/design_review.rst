@@ -61,8 +61,9 @@ First review
      - Gain at the LO budgeted at +6 dB at most. The mixer keeps its LO
        ripple under 5 mV with a bleed and a shunt pole.
      - ``if_response`` prints ``gain_lo_db`` and ``reception`` prints
-       ``lo_ripple_mv``, both at every corner. Gain at 370 MHz is still over
-       the +6 dB budget (11.4 dB at tt, schematic).
+       ``lo_ripple_mv``, both at every corner. Gain at 370 MHz is -8.0 to
+       4.95 dB over the five corners (schematic, with C15 of 4.4 um across
+       the stage 1 outputs), within the +6 dB budget.
    * - DR5
      - A 150 kHz post-detection low-pass leaves 15% of a strong '1' 2 us
        into the next '0'.
@@ -136,8 +137,9 @@ Second review
        ``reception`` prints the LO amplitude at the detector. Adding it to the
        model's '0' level comes with the model.
      - ``if_response`` at the five corners and ``reception`` at every
-       corner. Gain at 370 MHz is still above +6 dB, so the case is still
-       open and listed as pending.
+       corner. With C15 of 4.4 um the gain at 370 MHz is at most 4.95 dB
+       (ff_cold) and ``reception`` gave 11.8 and 12.1 mV of LO at the
+       detector at ff_cold and ff_hot, within the budgets. Run.
    * - R2.3
      - No configuration of kind analog holds the drawn oscillator, so a
        layout that breaks the rules or differs from its schematic would pass.
@@ -171,7 +173,7 @@ Review of the first receiver
        near -51.5 dBm there.
      - serious
      - Mixer resized for -0.4 to +4.1 dB of conversion gain at a 50 MHz IF,
-       IF amplifier for 48.4 to 53.8 dB from 10 to 50 MHz, threshold 44.0 to
+       IF amplifier for 48.3 to 53.5 dB from 10 to 50 MHz, threshold 44.0 to
        47.0 mV over the corners, falling rather than rising with
        temperature.
      - Project row ``decode_weak`` (``reception_weak``, a -55 dBm pair with
@@ -227,7 +229,7 @@ Review of the first receiver
      - Each mended at its cause; the bank units are 1.15 um, the smallest
        square that meets the kit's MIM area rule.
      - DRC of the drawn oscillator in ``signoff run signoff/oscillator.toml``;
-       ``if_response`` at five corners (low-pass 291.9 to 334.9 kHz). ``signoff run signoff/oscillator.toml`` gave no DRC error and an LVS match.
+       ``if_response`` at five corners (low-pass 275.9 to 316.6 kHz). ``signoff run signoff/oscillator.toml`` gave no DRC error and an LVS match.
    * - R3.8
      - The receiver took 52 min of CPU at tt, and a clean clone's CI failed
        on a second machine after 89 minutes.

@@ -32,11 +32,12 @@ oscillator's schematic (see the pending list). Runs:
 - (a) `make crossings` on the circuits of commit df11f58 (the base runs started from 4b8fd71, whose circuits are the same): base runs of `tuning`, `if_response`, `calibration` and `reception` at ss_cold, ss_hot, ff_cold and ff_hot, and the crossings.
 - (b) `signoff sim signoff/gotif.toml tuning --corner tt` at commit 4b8fd71.
 - (c) `signoff run signoff/oscillator.toml` at commit d317e0d (drawn and extracted oscillator).
-- (d) `signoff sim signoff/gotif.toml reception_weak` at ss_hot and ss_cold, commit b6c26b1 with the present signal path and the first ring.
+- (d) `signoff sim signoff/gotif.toml reception_weak` at ss_hot and ss_cold, commit b6c26b1 (first ring, and the signal path before the trims of run i).
 - (e) `signoff sim signoff/gotif.toml if_response` at the five corners and `reception` at tt, signal path of commit 647a2e8 with the first ring.
 - (f) `signoff sim signoff/gotif.toml receiver --corner tt` and `calibration` at commit b62df20 (first ring).
 - (g) `.ci/run` on a clean clone of commit 6bcc8cc: SIGNOFF OPEN for the receiver, with only the model, agreement and flow rows failing, and SIGNOFF PASS for the drawn oscillator, in 5189 s of wall time.
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
+- (i) `signoff sim signoff/gotif.toml if_response --corner X --samples 0` at the five corners, with the detector's low-pass and the IF amplifier's C15 of the commit that follows 39b519c.
 
 The whole `signoff run` of every configuration is made by `.ci/run`; its
 figures are the sign-off, and `signoff/pending` holds every row and budget
@@ -54,8 +55,8 @@ that is not met, with its best figure.
 | tuning monotonic | 1 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 1 at each | a, b |
 | largest step | at most 30 MHz | five corners | 15.7 (ss_cold) to 16.7 (ff_cold) MHz | a, b |
 | oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns | a, b |
-| IF gain 10 to 50 MHz | at least 45 dB | five corners | 48.4 (ff_hot) to 53.8 (ss_cold) dB | e |
-| offset loop phase margin | at least 45 deg | five corners | 91.2 to 92.9 deg | e |
+| IF gain 10 to 50 MHz | at least 45 dB | five corners | 48.3 (ff_hot) to 53.5 (ss_cold) dB | i |
+| offset loop phase margin | at least 45 deg | five corners | 91.2 to 92.9 deg | i |
 | drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c |
 | DRC, LVS of the drawn oscillator | clean, match | | no violation, match | c |
 | model sensitivity, agreement, flow | | | not built yet | pending |

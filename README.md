@@ -37,7 +37,7 @@ oscillator's schematic (see the pending list). Runs:
 - (f) `signoff sim signoff/gotif.toml receiver --corner tt` and `calibration` at commit b62df20 (first ring).
 - (g) `.ci/run` on a clean clone of commit 6bcc8cc: SIGNOFF OPEN for the receiver, with only the model, agreement and flow rows failing, and SIGNOFF PASS for the drawn oscillator, in 5189 s of wall time.
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
-- (i) `signoff sim signoff/gotif.toml if_response --corner X --samples 0` at the five corners, with the detector's low-pass and the IF amplifier's C15 of the commit that follows 39b519c.
+- (i) `signoff sim signoff/gotif.toml if_response --corner X --samples 0` at the five corners, with the detector's low-pass and the IF amplifier's C15 of commit 150b45b.
 
 The whole `signoff run` of every configuration is made by `.ci/run`; its
 figures are the sign-off, and `signoff/pending` holds every row and budget

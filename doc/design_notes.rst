@@ -393,7 +393,7 @@ noise deck at tt and ss_cold, on top of the kept C15 (62.5 and 73.7 mV):
 3. A stage 1 pair 1.5 times wider at the same current, with shorter loads to
    hold the gain, raised its gm by 9% and gave 61.8 and 73.2 mV.
 
-None was kept. The budget is set for the highest-gain corner, and the band
+None was kept. The noise is highest at the highest-gain corner, and the band
 gain spreads from 48.3 dB (ff_hot) to 53.5 dB (ss_cold), so meeting it needs
 a flatter gain over the corners or quieter mixer loads.
 
@@ -511,7 +511,9 @@ stage follows vdd, but it does not: at a fixed word the drift run (``make
 drift``, tt, schematic, commit 9bf5640) measured -0.04 MHz/C and 151 to
 159 MHz/V, against 0.9 to 1.1 MHz/C and 31 to 43 MHz/V for the first ring.
 The host therefore repeats the search after a supply change of 100 mV, while
-temperature alone needs no new search. Every stage, the bank stage included, is starved, and the bank stage
+temperature alone needs no new search.
+
+Every stage, the bank stage included, is starved, and the bank stage
 has four starving units against two for the others.
 
 Runs of ``tuning`` on the schematic of commit 330d6a3 (``signoff sim

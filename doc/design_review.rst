@@ -126,7 +126,7 @@ Second review
        ring moved 0.9 to 1.1 MHz/C and 31 to 43 MHz/V, the present one
        (commit 9bf5640) -0.04 MHz/C and 151 to 159 MHz/V, so the IF stays in
        band for a supply change of 101 mV (word found at 0 C and 1.08 V) and
-       119 mV (85 C and 1.32 V). Run, and the limit is stated in the README.
+       119 mV (85 C and 1.32 V). Run; the host's rule is given under Operation.
    * - R2.2
      - Four first-order stages holding 45 dB at 50 MHz still have gain at
        the LO, and the LO ripple that reaches the detector shifts its output.

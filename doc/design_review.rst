@@ -239,7 +239,7 @@ Review of the first receiver
        Trapezoidal integration was tried on every bench and gave at most 5%
        (design notes).
      - CPU of every bench at every corner in the README, and the wall time
-       that ``.ci/run`` prints. The receiver still takes 1837 s of CPU at tt against 25 min, after three recorded attempts (design notes), and is listed as pending.
+       that ``.ci/run`` prints. The receiver still takes 1837 s of CPU at tt against 25 min (2903 s inside ``.ci/run``, where eight simulations share the cores), after three recorded attempts (design notes), and is listed as pending. ``.ci/run`` took 5176 s of wall time on a clean clone of commit f47faf1.
 
 Review of the revised plan
 --------------------------

@@ -35,7 +35,7 @@ oscillator's schematic (see the pending list). Runs:
 - (d) `signoff sim signoff/gotif.toml reception_weak` at ss_hot and ss_cold, commit b6c26b1 (first ring, and the signal path before the trims of run i).
 - (e) `signoff sim signoff/gotif.toml if_response` at the five corners and `reception` at tt, signal path of commit 647a2e8 with the first ring.
 - (f) `signoff sim signoff/gotif.toml receiver --corner tt` and `calibration` at commit b62df20 (first ring).
-- (g) `.ci/run` on a clean clone of commit 6bcc8cc: SIGNOFF OPEN for the receiver, with only the model, agreement and flow rows failing, and SIGNOFF PASS for the drawn oscillator, in 5189 s of wall time.
+- (g) `.ci/run` on a clean clone of commit f47faf1: SIGNOFF OPEN for the receiver, with only the model, agreement and flow rows failing, and SIGNOFF PASS for the drawn oscillator, in 5176 s of wall time.
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
 - (i) `signoff sim signoff/gotif.toml if_response --corner X --samples 0` at the five corners, with the detector's low-pass and the IF amplifier's C15 of commit 150b45b.
 
@@ -46,7 +46,7 @@ that is not met, with its best figure.
 | figure | limit | corner | value | run |
 |---|---|---|---|---|
 | decode with the calibrated word (`decode`) | 1 | ss_cold, ss_hot, ff_cold, ff_hot | 1 at each | a |
-| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 136.0 and 123.0 mV, threshold 32.9 and 32.3 mV) | d |
+| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 137.8 and 128.2 mV, threshold 32.0 and 31.1 mV, IF 41.5 and 36.3 MHz) | g |
 | decode from reset (`decode_typical`) | 1 | tt | 1 (word 6, first ring) | f |
 | supply current | at most 350 uA | tt | 258.6 uA | g |
 | IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds | g |
@@ -100,7 +100,9 @@ sharing the 8 cores:
 | drift | 451 | | | | | h |
 | logic | 1 | | | | | |
 
-Blank cells were not run with the present circuits outside CI. The crossing
+Inside `.ci/run` (g), with up to eight simulations sharing the cores, the
+receiver took 2903 s at tt, reception 1674 to 2088 s, reception_weak 1624
+and 1734 s and calibration 1004 to 1452 s. Blank cells were not run with the present circuits outside CI. The crossing
 runs are recorded in the crossing runs document, and the layout is shown in
 `doc/plots/oscillator_layout.png`.
 

@@ -101,8 +101,13 @@ sharing the 8 cores:
 | logic | 1 | | | | | |
 
 Inside `.ci/run` (g), with up to eight simulations sharing the cores, the
-receiver took 2903 s at tt, reception 1674 to 2088 s, reception_weak 1624
-and 1734 s and calibration 1004 to 1452 s. Blank cells were not run with the present circuits outside CI. The crossing
+receiver took 2903 s at tt, reception 1674 to 2088 s, reception_strong
+1906 s, reception_weak 1624 and 1734 s, calibration 1004 to 1452 s and tuning
+at most 122 s. Each bench's time-out (`minutes`) is about 2.5 times the
+largest of these, so that a machine twice as slow still finishes: receiver
+121, reception 87, reception_strong 80, reception_weak 73, calibration 61 and
+drift 20 minutes, and the default 30 minutes for tuning and if_response.
+Blank cells were not run with the present circuits outside CI. The crossing
 runs are recorded in the crossing runs document, and the layout is shown in
 `doc/plots/oscillator_layout.png`.
 

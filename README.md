@@ -45,16 +45,16 @@ that is not met, with its best figure.
 
 | figure | limit | corner | value | run |
 |---|---|---|---|---|
-| decode with the calibrated word (`decode`) | 1 | ss_cold, ss_hot, ff_cold, ff_hot | 1 at each | a |
+| decode with the calibrated word (`decode`) | 1 | five corners | 1 at each | g |
 | decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 137.8 and 128.2 mV, threshold 32.0 and 31.1 mV, IF 41.5 and 36.3 MHz) | g |
-| decode from reset (`decode_typical`) | 1 | tt | 1 (word 6, first ring) | f |
+| decode from reset (`decode_typical`) | 1 | tt | 1 (word 7) | g |
 | supply current | at most 350 uA | tt | 258.6 uA | g |
 | IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds | g |
-| IF after calibration | 10 to 50 MHz | ss_cold, ss_hot, ff_cold, ff_hot | 36.6, 25.9, 37.3, 41.6 MHz | a |
-| search settling | at most 10 us | every run | 7.363 us | a |
-| tuning monotonic | 1 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 1 at each | a, b |
-| largest step | at most 30 MHz | five corners | 15.7 (ss_cold) to 16.7 (ff_cold) MHz | a, b |
-| oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns | a, b |
+| IF after calibration | 10 to 50 MHz | five corners | 31.6 (tt), 36.9 (ss_cold), 25.9 (ss_hot), 32.0 (ff_cold), 36.4 (ff_hot) MHz | g |
+| search settling | at most 10 us | five corners | 7.363 us | g |
+| tuning monotonic | 1 | five corners | 1 at each | g |
+| largest step | at most 30 MHz | five corners | 16.0 (ss_cold) to 17.0 (ff_cold) MHz | g |
+| oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns | g |
 | IF gain 10 to 50 MHz | at least 45 dB | five corners | 48.3 (ff_hot) to 53.5 (ss_cold) dB | i |
 | offset loop phase margin | at least 45 deg | five corners | 91.2 to 92.9 deg | i |
 | drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c |
@@ -65,20 +65,20 @@ Frequencies of the ring at words 0 and 15, and where the search ends:
 
 | corner | f(0) | f(15) | word, model search | word, calibration | end stop | run |
 |---|---|---|---|---|---|---|
-| tt | 471.8 MHz | 313.2 MHz | 7 | | none | b |
-| ss_cold | 387.7 MHz | 243.0 MHz | 1 | 1 | none | a |
-| ss_hot | 382.6 MHz | 242.0 MHz | 0 | 0 | word 0, every trial failed | a |
-| ff_cold | 535.8 MHz | 370.8 MHz | 14 | 15 | word 15 in calibration | a |
-| ff_hot | 529.4 MHz | 366.4 MHz | 14 | 15 | word 15 in calibration | a |
+| tt | 471.8 MHz | 311.5 MHz | 7 | 7 | none | g |
+| ss_cold | 387.7 MHz | 241.5 MHz | 1 | 1 | none | g |
+| ss_hot | 382.5 MHz | 240.6 MHz | 0 | 0 | word 0, every trial failed | g |
+| ff_cold | 535.9 MHz | 368.8 MHz | 14 | 14 | none | g |
+| ff_hot | 529.3 MHz | 364.6 MHz | 14 | 14 | none | g |
 | tt, drawn and extracted | 338.3 MHz | 258.8 MHz | | | | c |
 | ss_cold, drawn and extracted | 268.8 MHz | 198.4 MHz | | | | c |
 | ff_hot, drawn and extracted | 390.0 MHz | 305.7 MHz | | | | c |
 
-At an end stop the IF is still in band (25.9 MHz at ss_hot, 37.3 and 41.6 MHz
-at ff_cold and ff_hot), since the frequency plan puts f(0) above 358 MHz at the
-slowest corner and f(15) below 398 MHz at the fastest. The model search and
-the transistor calibration differ by one word at the ff corners, where the
-frequency at words 14 and 15 lies close to the window's edge.
+At the end stop of ss_hot the IF is still in band (25.9 MHz), since the
+frequency plan puts f(0) above 358 MHz at the slowest corner and f(15) below
+398 MHz at the fastest. The model search and the transistor calibration end
+on the same word at every corner. Before the bank units became 1.15 um
+(commit 5a98255) the calibration ended on word 15 at the ff corners (run a).
 
 The prescaler draws 5.6 to 9.6 uA while the search runs and under 20 nA
 after `done`, and its first stage toggles up to 1815 to 2066 MHz, against a

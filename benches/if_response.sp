@@ -74,13 +74,42 @@ cw_lp_data lp_data 0 5f
 
 .control
 set num_threads=1
+
+* a failed meas or a missing vector keeps what was there, so every figure starts from a sentinel
+let threshold_mv = -999
+let out_offset_mv = -999
+let inject_use = -999
+let sense_use = -999
 op
 let out_cm_v = (v(out_p) + v(out_n)) / 2
 let threshold_mv = 1000 * (v(ref) - v(det))
 let out_offset_mv = 1000 * (v(out_p) - v(out_n))
+
+* offset loop range in use
+* The injection pair shares one tail, so its current split is the use of its range. The sense
+* pair's swing is the drop on both of its loads, which one side takes alone at full steering.
+let inject_p = @n.xif.xm51.nsg13_lv_nmos[ids]
+let inject_n = @n.xif.xm52.nsg13_lv_nmos[ids]
+let inject_use = abs(inject_p - inject_n) / (inject_p + inject_n)
+let sense_use = abs(v(xif.x_p) - v(xif.x_n)) / (2 * v(vdd) - v(xif.x_p) - v(xif.x_n))
+foreach figure threshold_mv out_offset_mv inject_use sense_use
+  let value = $figure
+  if value = -999
+    echo "error: measurement $figure failed"
+    quit 1
+  end
+end
+let loop_range_use = inject_use
+if sense_use > inject_use
+  let loop_range_use = sense_use
+end
+set out_offset = "$&out_offset_mv"
 echo "out_cm_v = $&out_cm_v"
 echo "out_offset_mv = $&out_offset_mv"
 echo "threshold_mv = $&threshold_mv"
+echo "inject_use = $&inject_use"
+echo "sense_use = $&sense_use"
+echo "loop_range_use = $&loop_range_use"
 
 ac dec 50 10 2g
 let gain = db((v(out_p) - v(out_n)) / (v(if_p) - v(if_n)))
@@ -89,7 +118,7 @@ let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 let lowpass = mag(v(lp_det))
 
-* a failed meas keeps what was there, so every figure starts from a sentinel
+* ac figures from sentinels too
 let gain_min_db = -999
 let gain_lo_db = -999
 let gain_mid_db = -999
@@ -131,5 +160,9 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "loop_gain_db = $&loop_gain_db"
 echo "crossover_hz = $&crossover_hz"
 echo "lowpass_khz = $&lowpass_khz"
+
+* DC offset left at the output, referred to the input by the mid-band gain
+let residual_mv = abs($out_offset) / 10^(gain_mid_db / 20)
+echo "residual_mv = $&residual_mv"
 .endc
 .end

@@ -31,10 +31,10 @@ C {lab_pin.sym} 460 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 500 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {6 x iref} 510 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R10 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R10 w=0.5u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 30 0 1 {name=l14 sig_type=std_logic lab=top1}
-T {lowers s1, gives stage 2 drain room} 750 40 0 0 0.2 0.2 {}
+T {lowers s1, short as the loads also carry the injection} 750 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R11 w=0.5u l=35.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 1 {name=l15 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 960 30 0 1 {name=l16 sig_type=std_logic lab=s1_n}
@@ -202,13 +202,13 @@ C {capa.sym} 960 1120 0 0 {name=C44 m=1 value=2f}
 C {lab_pin.sym} 960 1090 0 1 {name=l117 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 960 1150 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {wire estimate} 990 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1120 0 0 {name=M61 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1120 0 0 {name=M61 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1090 0 1 {name=l119 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 1180 1120 0 0 {name=l120 sig_type=std_logic lab=sense_p}
 C {lab_pin.sym} 1220 1150 0 1 {name=l121 sig_type=std_logic lab=tail6}
 C {lab_pin.sym} 1220 1120 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {sense pair, gates only on the output} 1230 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M62 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense pair on the output only, sized for its offset} 1230 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M62 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l123 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} -20 1280 0 0 {name=l124 sig_type=std_logic lab=sense_n}
 C {lab_pin.sym} 20 1310 0 1 {name=l125 sig_type=std_logic lab=tail6}
@@ -261,34 +261,35 @@ T {offset loop low-pass} 750 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 1440 0 0 {name=R7 w=0.5u l=5769.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1410 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 1470 0 1 {name=l162 sig_type=std_logic lab=x_p}
-C {sg13g2_pr/cap_cmim.sym} 1200 1440 0 0 {name=C5 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1440 0 0 {name=C5 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1410 0 1 {name=l163 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 1200 1470 0 1 {name=l164 sig_type=std_logic lab=x_n}
-T {sets the high-pass corner} 1230 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M51 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the high-pass corner, 0.9 to 2.2 mhz} 1230 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M51 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l165 sig_type=std_logic lab=s1_p}
 C {lab_pin.sym} -20 1600 0 0 {name=l166 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 20 1630 0 1 {name=l167 sig_type=std_logic lab=deg_p}
 C {lab_pin.sym} 20 1600 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {offset correction pair} 30 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1600 0 0 {name=M52 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 x iref, range five sigma of the if input offset} 990 1640 0 0 0.2 0.2 {}
+T {correction pair, long, so it stays saturated at ff_hot} 30 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1600 0 0 {name=M52 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1570 0 1 {name=l169 sig_type=std_logic lab=s1_n}
 C {lab_pin.sym} 220 1600 0 0 {name=l170 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 260 1630 0 1 {name=l171 sig_type=std_logic lab=deg_n}
 C {lab_pin.sym} 260 1600 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 480 1600 0 0 {name=R8 w=0.5u l=336.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 1600 0 0 {name=R8 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 1570 0 1 {name=l173 sig_type=std_logic lab=deg_p}
 C {lab_pin.sym} 480 1630 0 1 {name=l174 sig_type=std_logic lab=tail5}
-T {degeneration keeps the range and cuts the loop gain} 510 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=R9 w=0.5u l=336.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {light degeneration, full steering within the sense swing} 510 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=R9 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1570 0 1 {name=l175 sig_type=std_logic lab=deg_n}
 C {lab_pin.sym} 720 1630 0 1 {name=l176 sig_type=std_logic lab=tail5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1600 0 0 {name=M53a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1600 0 0 {name=M53a l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1570 0 1 {name=l177 sig_type=std_logic lab=tail5}
 C {lab_pin.sym} 940 1600 0 0 {name=l178 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 1630 0 1 {name=l179 sig_type=std_logic lab=m53_1}
 C {lab_pin.sym} 980 1600 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=M53b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=M53b l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l181 sig_type=std_logic lab=m53_1}
 C {lab_pin.sym} 1180 1600 0 0 {name=l182 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 1630 0 1 {name=l183 sig_type=std_logic lab=vss}

@@ -1,4 +1,4 @@
-gotif if_response: IF amplifier gain and offset loop gain, driven by the mixer and loaded by the detector and comparator
+gotif if_response: IF amplifier gain, offset loop gain and range in use, driven by the mixer and loaded by the detector and comparator
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -88,9 +88,14 @@ let out_offset_mv = 1000 * (v(out_p) - v(out_n))
 * offset loop range in use
 * The injection pair shares one tail, so its current split is the use of its range. The sense
 * pair's swing is the drop on both of its loads, which one side takes alone at full steering.
+* A device name that is not found reads 0 without an error, so a current of 0 leaves the sentinel.
 let inject_p = @n.xif.xm51.nsg13_lv_nmos[ids]
 let inject_n = @n.xif.xm52.nsg13_lv_nmos[ids]
-let inject_use = abs(inject_p - inject_n) / (inject_p + inject_n)
+if inject_p > 1e-9
+  if inject_n > 1e-9
+    let inject_use = abs(inject_p - inject_n) / (inject_p + inject_n)
+  end
+end
 let sense_use = abs(v(xif.x_p) - v(xif.x_n)) / (2 * v(vdd) - v(xif.x_p) - v(xif.x_n))
 foreach figure threshold_mv out_offset_mv inject_use sense_use
   let value = $figure
@@ -118,7 +123,7 @@ let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 let lowpass = mag(v(lp_det))
 
-* ac figures from sentinels too
+* ac figures
 let gain_min_db = -999
 let gain_lo_db = -999
 let gain_mid_db = -999

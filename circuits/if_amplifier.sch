@@ -254,34 +254,34 @@ C {lab_pin.sym} 500 1410 0 1 {name=l155 sig_type=std_logic lab=stack_7}
 C {lab_pin.sym} 460 1440 0 0 {name=l156 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 500 1470 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1440 0 1 {name=l158 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 720 1440 0 0 {name=R6 w=0.5u l=5769.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1440 0 0 {name=R6 w=0.5u l=7500u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1410 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1470 0 1 {name=l160 sig_type=std_logic lab=x_n}
-T {offset loop low-pass} 750 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 1440 0 0 {name=R7 w=0.5u l=5769.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {offset loop low-pass, long for loop gain at the same swing} 750 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 1440 0 0 {name=R7 w=0.5u l=7500u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1410 0 1 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 1470 0 1 {name=l162 sig_type=std_logic lab=x_p}
-C {sg13g2_pr/cap_cmim.sym} 1200 1440 0 0 {name=C5 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1440 0 0 {name=C5 model=cap_cmim w=85u l=85u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1410 0 1 {name=l163 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 1200 1470 0 1 {name=l164 sig_type=std_logic lab=x_n}
-T {sets the high-pass corner, 0.9 to 2.2 mhz} 1230 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M51 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the high-pass corner, 1 to 2.3 mhz} 1230 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=M51 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l165 sig_type=std_logic lab=s1_p}
 C {lab_pin.sym} -20 1600 0 0 {name=l166 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 20 1630 0 1 {name=l167 sig_type=std_logic lab=deg_p}
 C {lab_pin.sym} 20 1600 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {2.5 x iref, range five sigma of the if input offset} 990 1640 0 0 0.2 0.2 {}
 T {correction pair, long, so it stays saturated at ff_hot} 30 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1600 0 0 {name=M52 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1600 0 0 {name=M52 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1570 0 1 {name=l169 sig_type=std_logic lab=s1_n}
 C {lab_pin.sym} 220 1600 0 0 {name=l170 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 260 1630 0 1 {name=l171 sig_type=std_logic lab=deg_n}
 C {lab_pin.sym} 260 1600 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 480 1600 0 0 {name=R8 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 1600 0 0 {name=R8 w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 1570 0 1 {name=l173 sig_type=std_logic lab=deg_p}
 C {lab_pin.sym} 480 1630 0 1 {name=l174 sig_type=std_logic lab=tail5}
 T {light degeneration, full steering within the sense swing} 510 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=R9 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=R9 w=0.5u l=2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1570 0 1 {name=l175 sig_type=std_logic lab=deg_n}
 C {lab_pin.sym} 720 1630 0 1 {name=l176 sig_type=std_logic lab=tail5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1600 0 0 {name=M53a l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -397,6 +397,188 @@ None was kept. The noise is highest at the highest-gain corner, and the band
 gain spreads from 48.3 dB (ff_hot) to 53.5 dB (ss_cold), so meeting it needs
 a flatter gain over the corners or quieter mixer loads.
 
+Offset loop under mismatch
+--------------------------
+
+The offset loop senses the IF output with the pair M61/M62, whose rppd loads
+R6/R7 and the capacitor C5 set the loop's dominant pole, and corrects the
+offset by steering the tail current of the pair M51/M52 between the stage 1
+outputs. Referred to the IF input, the largest correction is the injection
+tail current over the gm of one stage 1 device, as long as the sense pair's
+swing can steer that tail fully.
+
+The first loop corrected only ±4.1 mV at the IF input at ss_cold (DC sweep
+of a source in series with the IF input, loop closed, commit 5c9a8c8), and
+the threshold fell to 35 mV at ±3.2 mV. Its closed-loop DC gain was 16.4.
+The sense swing limited it, since with the 175 kOhm degeneration resistors
+the full swing steered only about 1.2 uA of the 1.9 uA tail (a current share
+of 0.63 to 0.66 in the saturated samples). In ``signoff sim
+signoff/gotif.toml if_response --corner ss_cold --samples 10`` on the same
+commit four samples
+had no crossover (the loop saturated), two had an IF gain of 11.5 and 17.1 dB,
+and the threshold spread from -142 to 47.7 mV. At ss_hot three samples had
+no crossover, two had 12.3 and -3.9 dB, and the threshold spread from -188
+to 46.7 mV.
+
+Sources of the offset
+~~~~~~~~~~~~~~~~~~~~~
+
+The offset was found by turning off the mismatch of every device in the mixer
+and the IF amplifier except one group (``mm_ok=0``, which the kit's rppd
+takes as well as its sg13_lv devices) and reading the offset that the loop
+must cancel. That offset is the voltage of a source in series with the IF
+input at which M51 and M52 carry equal currents. Turning off one group at a
+time moved the random draws of every device after it, so one group was left
+on at a time instead. The runs used 20 seeds at ss_cold on the circuits of
+commit 5c9a8c8.
+
+============================================  ====================
+group on                                      input offset, rms
+============================================  ====================
+mixer switches M5, M6                         5.26 mV
+IF stage 1 pair M11, M12                      2.56 mV
+IF stages 2 to 4                              1.21 mV
+IF stage 1 loads R10 to R12                   0.26 mV
+mixer loads R2 to R4                          0.07 mV
+sense pair, its loads and tail                0.02 mV
+injection pair, degeneration and tail         0.00 mV
+mixer bias and transconductor                 0.00 mV
+all                                           5.65 mV
+============================================  ====================
+
+With every group on, the sigma is 5.65 mV at ss_cold and 6.07 mV at ss_hot
+(largest of 20 seeds 11.7 and 13.0 mV). ``if_response`` holds both LO gates
+at vdd, where the switch pair divides the tail current as a differential
+pair, so the threshold mismatch of the 2 by 0.13 um switches appears in full
+and sets most of the offset. The mixer is outside this block, so the loop's
+range was widened rather than the offset reduced. A stage 1 pair of four
+times the area would only take the sigma from 5.65 to about 5.2 mV. The
+injection pair's own mismatch costs sense swing but no injection current,
+and the sense pair's offset appears at the IF output directly (8.8 mV rms
+there with the old 1 by 0.5 um pair).
+
+Changes
+~~~~~~~
+
+========  ==============  ======================  ===============================================
+device    before          after                   reason
+========  ==============  ======================  ===============================================
+M53a, b   2/2 um, iref/2  10/2 um ng=5, 2.5 iref  correction range, 5.9 sigma at ss_cold
+R8, R9    336.4 um        2 um                    steers the whole tail within the sense swing
+M51, M52  2/0.25 um       4/2 um                  output resistance at s1, saturated at ff_hot
+R10       10 um           2.8 um                  holds s1 with the injection current in R11, R12
+M61, M62  1/0.5 um        2/1 um                  offset of the sense pair at the output
+R6, R7    5769.1 um       7500 um                 more loop gain for the same swing
+C5        55 um           85 um                   holds the crossover at 0.95 to 2.3 MHz
+========  ==============  ======================  ===============================================
+
+The closed-loop DC gain from the IF input to the IF output is now 0.79 at
+ss_cold and 0.85 at ss_hot, against 16.4 and 16.3. The DC sweep with the
+loop closed gives the correction range as the offset at which the injection
+pair carries 95% of its tail on one side. The threshold stays above 35 mV
+over the whole of that range.
+
+=======  ================  ==========  =========================
+corner   range             5 sigma     threshold 35 mV reached at
+=======  ================  ==========  =========================
+tt       ±37.7 mV                      ±40.1 mV
+ss_cold  ±33.1 mV          28.3 mV     ±35.3 mV
+ss_hot   ±43.9 mV          30.4 mV     ±46.2 mV
+ff_cold  ±34.9 mV                      ±37.2 mV
+ff_hot   ±45.6 mV                      ±47.5 mV
+=======  ================  ==========  =========================
+
+Intermediate steps, each run with ``if_response`` at the named corners:
+
+1. 2.5 iref in the injection tail with 33 um degeneration and R10 at 7 um
+   raised the loop gain to 48 dB, but the stage 1 outputs fell by 92 mV at
+   ff_hot and the output conductance of the 2/0.25 um injection pair loaded
+   them, so the gain fell from 48.3 to 46.6 dB at ff_hot and to 40.4 dB in one ss_hot
+   sample.
+2. R10 at 2.8 um and a 4/1 um pair still left ff_hot at 47.4 dB. A 1/2 um
+   pair restored the gain but needed more swing than the sense pair has,
+   which limited the range to ±21.6 mV at ss_cold.
+3. A 2/2 um pair with 8 um degeneration and C5 at 70 um gave ±33 mV, but
+   left 0.048 mV of residual at ss_hot (sample 9), above the limit below. The longer sense loads, the lighter degeneration and the wider
+   pair of the kept circuit halved that residual.
+
+Figures at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/gotif.toml if_response --corner X`` on commit 5c9a8c8
+(before) and on commit 1b7da85 (after). The current is the sum of the IF
+amplifier's tail currents at the operating point. The noise is the IF output
+noise from 100 kHz to 2 GHz of a ``.noise`` run with both LO gates at vdd,
+made outside CI on the same netlists.
+
+=======  ==============  =============  ============  ==============  ================  ==============
+corner   gain 10-50 MHz  gain 370 MHz   phase margin  crossover       current           output noise
+=======  ==============  =============  ============  ==============  ================  ==============
+tt       51.25 / 51.08   -1.13 / -1.92  91.6 / 86.1   217 / 1527 kHz  87.8 / 97.9 uA    62.4 / 62.3 mV
+ss_cold  53.48 / 53.21   -6.12 / -6.89  91.4 / 86.3   191 / 1344 kHz  69.3 / 77.4 uA    73.7 / 73.8 mV
+ss_hot   49.64 / 49.35   -8.00 / -8.80  92.3 / 87.4   140 / 950 kHz   87.9 / 98.5 uA    58.9 / 58.3 mV
+ff_cold  51.82 / 51.77   4.95 / 4.16    91.2 / 84.7   318 / 2267 kHz  94.3 / 104.9 uA   63.0 / 63.1 mV
+ff_hot   48.27 / 48.07   2.83 / 2.04    92.9 / 86.7   178 / 1406 kHz  118.5 / 132.0 uA  42.5 / 42.4 mV
+=======  ==============  =============  ============  ==============  ================  ==============
+
+The gain is in dB, and each cell reads before / after. The loop gain at 10
+Hz rose from 25.1 to 30.6 dB to 52.0 to 56.8 dB. The post-detection low-pass
+(275.9 to 316.6 kHz) and the threshold (43.95 to 46.96 mV) did not move. The
+faster loop removes noise below the high-pass corner, which nearly balances
+the higher mid-band gain: the noise rose by 0.2 mV at ss_cold and ff_cold and
+fell by 0.1 to 0.5 mV at the other corners, so the 60 mV budget is still not
+met. The IF amplifier's current rose by 8.1 to 13.5 uA (2 iref), which the
+range needs: it is above the 80 uA aimed at. C5 grew from 3025 to 7225 um²
+and R6, R7 by 30%.
+
+At ff_hot M51 and M52 run at the edge of saturation (Vds 0.210 V against a
+saturation voltage of 0.209 V), so at that corner a large correction lowers
+the output resistance on one side. No mismatch row is held at ff_hot.
+
+Mismatch samples
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/gotif.toml if_response --corner X --samples 10 -j 2``
+on commit 1b7da85 (seeds 1 to 10):
+
+==========================  ====================  ====================
+figure                      ss_cold               ss_hot
+==========================  ====================  ====================
+gain 10 to 50 MHz           51.82 to 53.92 dB     48.35 to 49.73 dB
+threshold                   44.68 to 50.32 mV     43.75 to 49.39 mV
+residual at the IF input    0.0011 to 0.0167 mV   0.0020 to 0.0262 mV
+range in use                0.012 to 0.332        0.006 to 0.258
+phase margin                84.7 to 86.7 deg      85.6 to 88.4 deg
+gain at 370 MHz             -8.14 to -5.63 dB     -9.69 to -8.20 dB
+==========================  ====================  ====================
+
+With 20 seeds (outside CI, same circuits) the threshold spread from 44.7 to
+52.4 mV at ss_cold and from 43.8 to 51.3 mV at ss_hot, and the DC offset at
+the IF output stayed within ±11.1 mV.
+
+Limit on the residual
+~~~~~~~~~~~~~~~~~~~~~
+
+A DC offset at the IF output raises the detector's '0' level, and so lowers
+the threshold, nearly as its square. With the loop closed at ss_cold, the
+threshold falls by 1 mV at an output offset of 18.4 mV, by 2 mV at 26.1 mV
+and by 3 mV at 32.0 mV (30.6 mV for 2 mV at ss_hot). The '0' level budget
+at ss_cold leaves 46.6 - 22 - 11 - 3.09 × 2.5 - 3 = 2.9 mV after the noise-only
+shift, the 3-sigma offsets of detector, replica and comparator, the noise
+term and the 3 mV margin. Of that, 2 mV is given to the loop's residual,
+which allows 26.1 mV at the IF output. The highest mid-band gain over the
+samples is 55.7 dB (610) at ss_cold, so the residual referred to the IF input
+must stay below 26.1 / 610 = 0.043 mV. The row ``offset_loop_residual`` holds
+it at 0.04 mV. At ss_hot the same limit is conservative, since the gain is
+lower there.
+
+The bench reads the range in use as the larger of two shares: the injection
+pair's current difference over its tail current, and the sense pair's
+differential swing over the drop on both of its loads. Both reach 1 when the
+loop saturates, whichever limits it. The row ``offset_loop_range_use`` holds
+it at 0.8, and ``threshold_mismatch`` holds the threshold at 35 mV, a
+provisional bar from the '0' level budget.
+
 Prescaler device widths
 -----------------------
 

@@ -271,7 +271,7 @@ C {lab_pin.sym} -20 1600 0 0 {name=l166 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 20 1630 0 1 {name=l167 sig_type=std_logic lab=deg_p}
 C {lab_pin.sym} 20 1600 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {2.5 x iref, range five sigma of the if input offset} 990 1640 0 0 0.2 0.2 {}
-T {correction pair, long, so it stays saturated at ff_hot} 30 1640 0 0 0.2 0.2 {}
+T {correction pair, long for output resistance at s1} 30 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 1600 0 0 {name=M52 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1570 0 1 {name=l169 sig_type=std_logic lab=s1_n}
 C {lab_pin.sym} 220 1600 0 0 {name=l170 sig_type=std_logic lab=x_n}

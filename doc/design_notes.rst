@@ -414,9 +414,8 @@ The sense swing limited it, since with the 175 kOhm degeneration resistors
 the full swing steered only about 1.2 uA of the 1.9 uA tail (a current share
 of 0.63 to 0.66 in the saturated samples). In ``signoff sim
 signoff/gotif.toml if_response --corner ss_cold --samples 10`` on the same
-commit four samples
-had no crossover (the loop saturated), two had an IF gain of 11.5 and 17.1 dB,
-and the threshold spread from -142 to 47.7 mV. At ss_hot three samples had
+commit four samples had no crossover (the loop saturated), two had an IF gain
+of 11.5 and 17.1 dB, and the threshold spread from -142 to 47.7 mV. At ss_hot three samples had
 no crossover, two had 12.3 and -3.9 dB, and the threshold spread from -188
 to 46.7 mV.
 
@@ -465,7 +464,7 @@ device    before          after                   reason
 ========  ==============  ======================  ===============================================
 M53a, b   2/2 um, iref/2  10/2 um ng=5, 2.5 iref  correction range, 5.9 sigma at ss_cold
 R8, R9    336.4 um        2 um                    steers the whole tail within the sense swing
-M51, M52  2/0.25 um       4/2 um                  output resistance at s1, saturated at ff_hot
+M51, M52  2/0.25 um       4/2 um                  output resistance at s1, drain room at ff_hot
 R10       10 um           2.8 um                  holds s1 with the injection current in R11, R12
 M61, M62  1/0.5 um        2/1 um                  offset of the sense pair at the output
 R6, R7    5769.1 um       7500 um                 more loop gain for the same swing

@@ -501,6 +501,31 @@ Intermediate steps, each run with ``if_response`` at the named corners:
    left 0.048 mV of residual at ss_hot (sample 9), above the limit below. The longer sense loads, the lighter degeneration and the wider
    pair of the kept circuit halved that residual.
 
+Power-up with mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+``if_response`` reads the loop at its operating point. From a supply ramp
+(0 to 1.08 V in 100 ns, ss_cold, LO gates at vdd, transients outside CI on
+the circuits of commit 1b7da85) the IF output first saturates, and the sense
+pair then slews C5 at its tail current over twice C5, about 4 mV/us, until
+the correction is reached. The settling time therefore grows with the offset.
+
+=========  ==============  ==============================================
+seed       input offset    threshold after the supply ramp
+=========  ==============  ==============================================
+4 (old)    -3.6 mV         still saturated at 40 us
+4          -3.6 mV         45.8 mV at 8 us, 47.68 mV from 15 us
+6          8.0 mV          16.5 mV at 10 us, 44.68 mV from 15 us
+9          11.2 mV         still saturated at 10 us, x slewing at 3.9 mV/us
+=========  ==============  ==============================================
+
+The run of seed 9 stopped at 12.8 us with a time step too small, and a first
+run of it at 5.2 us, so its settling time was not read. The old loop needed
+a larger swing for the same correction and was slower still. A faster
+large-signal settling needs a higher crossover or more sense current at the
+same crossover, and it is not yet met: the reception benches wait about 4 us
+from power-up and run without mismatch.
+
 Figures at the five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

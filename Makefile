@@ -64,3 +64,13 @@ drift: all
 .PHONY: crossings
 crossings: all
 	python3 benches/crossings.py
+
+ZERO_LEVEL_JOBS ?= 2
+ZERO_LEVEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: zero_level
+zero_level: netlist
+	@for corner in $(ZERO_LEVEL_CORNERS); do \
+		echo "== zero level, $$corner"; \
+		PYTHONPATH=$(CURDIR) python3 benches/zero_level.py --corner $$corner --jobs $(ZERO_LEVEL_JOBS) || exit 1; \
+	done

@@ -12,13 +12,13 @@ C {ipin.sym} -400 -520 0 0 {name=p5 lab=vbn}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=source}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {weak inversion, knee n*vt} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=M2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion, knee n*vt; 4 um2 a device halves the pair's offset variance, and l=1u keeps its vgs, and the comparator's input level, near that of l=0.5u w=2u} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 260 30 0 1 {name=l7 sig_type=std_logic lab=source}
@@ -34,13 +34,13 @@ C {lab_pin.sym} 740 -30 0 1 {name=l13 sig_type=std_logic lab=m3_1}
 C {lab_pin.sym} 700 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 740 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 0 0 0 {name=l18 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 980 30 0 1 {name=l19 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 980 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {replica pair} 990 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 1220 30 0 1 {name=l23 sig_type=std_logic lab=replica}
@@ -56,84 +56,84 @@ C {lab_pin.sym} 260 130 0 1 {name=l29 sig_type=std_logic lab=m6_1}
 C {lab_pin.sym} 220 160 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 260 190 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 160 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 160 0 0 {name=M8a l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 160 0 0 {name=M8a l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 130 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 160 0 0 {name=l34 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 500 190 0 1 {name=l35 sig_type=std_logic lab=m8_1}
 C {lab_pin.sym} 500 160 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {iref/8 into the threshold node} 510 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 160 0 0 {name=M8b l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {iref/20 into the threshold node} 510 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 160 0 0 {name=M8b l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 130 0 1 {name=l37 sig_type=std_logic lab=m8_1}
 C {lab_pin.sym} 700 160 0 0 {name=l38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 740 190 0 1 {name=l39 sig_type=std_logic lab=m8_2}
 C {lab_pin.sym} 740 160 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 160 0 0 {name=M8c l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 160 0 0 {name=M8c l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 130 0 1 {name=l41 sig_type=std_logic lab=m8_2}
 C {lab_pin.sym} 940 160 0 0 {name=l42 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 980 190 0 1 {name=l43 sig_type=std_logic lab=m8_3}
 C {lab_pin.sym} 980 160 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 160 0 0 {name=M8d l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 160 0 0 {name=M8d l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l45 sig_type=std_logic lab=m8_3}
 C {lab_pin.sym} 1180 160 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 190 0 1 {name=l47 sig_type=std_logic lab=m8_4}
 C {lab_pin.sym} 1220 160 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M8e l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M8e l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l49 sig_type=std_logic lab=m8_4}
 C {lab_pin.sym} -20 320 0 0 {name=l50 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 350 0 1 {name=l51 sig_type=std_logic lab=m8_5}
 C {lab_pin.sym} 20 320 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 320 0 0 {name=M8f l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 320 0 0 {name=M8f l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 290 0 1 {name=l53 sig_type=std_logic lab=m8_5}
 C {lab_pin.sym} 220 320 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 260 350 0 1 {name=l55 sig_type=std_logic lab=m8_6}
 C {lab_pin.sym} 260 320 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 320 0 0 {name=M8g l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 320 0 0 {name=M8g l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 290 0 1 {name=l57 sig_type=std_logic lab=m8_6}
 C {lab_pin.sym} 460 320 0 0 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 500 350 0 1 {name=l59 sig_type=std_logic lab=m8_7}
 C {lab_pin.sym} 500 320 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 320 0 0 {name=M8h l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 320 0 0 {name=M8h l=2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 290 0 1 {name=l61 sig_type=std_logic lab=m8_7}
 C {lab_pin.sym} 700 320 0 0 {name=l62 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 740 350 0 1 {name=l63 sig_type=std_logic lab=threshold}
 C {lab_pin.sym} 740 320 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 320 0 0 {name=M7a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 320 0 0 {name=M7a l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 290 0 1 {name=l65 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 940 320 0 0 {name=l66 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 350 0 1 {name=l67 sig_type=std_logic lab=m7_1}
 C {lab_pin.sym} 980 320 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {returns it} 990 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=M7b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=M7b l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 1 {name=l69 sig_type=std_logic lab=m7_1}
 C {lab_pin.sym} 1180 320 0 0 {name=l70 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 350 0 1 {name=l71 sig_type=std_logic lab=m7_2}
 C {lab_pin.sym} 1220 320 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M7c l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M7c l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l73 sig_type=std_logic lab=m7_2}
 C {lab_pin.sym} -20 480 0 0 {name=l74 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 510 0 1 {name=l75 sig_type=std_logic lab=m7_3}
 C {lab_pin.sym} 20 480 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 480 0 0 {name=M7d l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 480 0 0 {name=M7d l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 450 0 1 {name=l77 sig_type=std_logic lab=m7_3}
 C {lab_pin.sym} 220 480 0 0 {name=l78 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 260 510 0 1 {name=l79 sig_type=std_logic lab=m7_4}
 C {lab_pin.sym} 260 480 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=M7e l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=M7e l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 450 0 1 {name=l81 sig_type=std_logic lab=m7_4}
 C {lab_pin.sym} 460 480 0 0 {name=l82 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 500 510 0 1 {name=l83 sig_type=std_logic lab=m7_5}
 C {lab_pin.sym} 500 480 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 480 0 0 {name=M7f l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 480 0 0 {name=M7f l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 450 0 1 {name=l85 sig_type=std_logic lab=m7_5}
 C {lab_pin.sym} 700 480 0 0 {name=l86 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 740 510 0 1 {name=l87 sig_type=std_logic lab=m7_6}
 C {lab_pin.sym} 740 480 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=M7g l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 480 0 0 {name=M7g l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 450 0 1 {name=l89 sig_type=std_logic lab=m7_6}
 C {lab_pin.sym} 940 480 0 0 {name=l90 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 510 0 1 {name=l91 sig_type=std_logic lab=m7_7}
 C {lab_pin.sym} 980 480 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=M7h l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=M7h l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l93 sig_type=std_logic lab=m7_7}
 C {lab_pin.sym} 1180 480 0 0 {name=l94 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 510 0 1 {name=l95 sig_type=std_logic lab=vss}
@@ -166,11 +166,11 @@ C {lab_pin.sym} 980 610 0 1 {name=l113 sig_type=std_logic lab=m10_1}
 C {lab_pin.sym} 940 640 0 0 {name=l114 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 670 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 640 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 640 0 0 {name=R7 w=0.5u l=540u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 640 0 0 {name=R7 w=0.5u l=518.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 610 0 1 {name=l117 sig_type=std_logic lab=vgs_top}
 C {lab_pin.sym} 1200 670 0 1 {name=l118 sig_type=std_logic lab=threshold}
-T {taps 1/10 of the vgs, which cancels the rise of the ptat part} 1230 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R8 w=0.5u l=56u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {taps 0.13 of the vgs, so the threshold falls with temperature as the noise-only shift does} 1230 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R8 w=0.5u l=77.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l119 sig_type=std_logic lab=threshold}
 C {lab_pin.sym} 0 830 0 1 {name=l120 sig_type=std_logic lab=replica}
 C {sg13g2_pr/rppd.sym} 240 800 0 0 {name=R1a w=0.5u l=96.0u model=rppd body=vss spiceprefix=X b=0 m=1}

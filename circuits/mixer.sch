@@ -43,14 +43,14 @@ C {lab_pin.sym} 980 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {two replica fingers, so the bleed tracks m1} 990 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -30 0 1 {name=l21 sig_type=std_logic lab=mirror_source}
 C {lab_pin.sym} 1180 0 0 0 {name=l22 sig_type=std_logic lab=bleed_ref}
 C {lab_pin.sym} 1220 30 0 1 {name=l23 sig_type=std_logic lab=bleed_ref}
 C {lab_pin.sym} 1220 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {bleed diode} 1230 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=M4 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 160 0 0 {name=l26 sig_type=std_logic lab=bleed_ref}
+C {lab_pin.sym} 20 130 0 1 {name=l25 sig_type=std_logic lab=bleed_source}
+C {lab_pin.sym} -20 160 0 0 {name=l26 sig_type=std_logic lab=bleed_gate}
 C {lab_pin.sym} 20 190 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 160 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {bleed, 6 x m8, leaves 1/7 of m1 in the switches} 30 200 0 0 0.2 0.2 {}
@@ -70,10 +70,10 @@ C {sg13g2_pr/cap_cmim.sym} 720 160 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 s
 C {lab_pin.sym} 720 130 0 1 {name=l37 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 720 190 0 1 {name=l38 sig_type=std_logic lab=gate}
 T {input coupling} 750 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 160 0 0 {name=R1 w=1u l=7.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 160 0 0 {name=R1 w=1u l=21u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 130 0 1 {name=l39 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 960 190 0 1 {name=l40 sig_type=std_logic lab=gbias}
-T {sets the input resistance} 990 200 0 0 0.2 0.2 {}
+T {sets the input resistance; 5.6 kohm lets the match peak 3 db higher than 1.9 kohm did} 990 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 160 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 130 0 1 {name=l41 sig_type=std_logic lab=gbias}
 C {lab_pin.sym} 1200 190 0 1 {name=l42 sig_type=std_logic lab=vss}
@@ -109,3 +109,18 @@ C {capa.sym} 240 480 0 0 {name=C7 m=1 value=2f}
 C {lab_pin.sym} 240 450 0 1 {name=l57 sig_type=std_logic lab=bleed_ref}
 C {lab_pin.sym} 240 510 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {wire estimate} 270 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 480 480 0 0 {name=R6 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 450 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 510 0 1 {name=l60 sig_type=std_logic lab=bleed_source}
+T {degenerates the bleed by about 0.15 v, which cuts its noise current} 510 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 480 0 0 {name=R7 w=1u l=114u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 450 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 510 0 1 {name=l62 sig_type=std_logic lab=mirror_source}
+T {6 x r6, keeps the mirror ratio} 750 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 480 0 0 {name=R5 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 450 0 1 {name=l63 sig_type=std_logic lab=bleed_ref}
+C {lab_pin.sym} 960 510 0 1 {name=l64 sig_type=std_logic lab=bleed_gate}
+C {sg13g2_pr/cap_cmim.sym} 1200 480 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 450 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 510 0 1 {name=l66 sig_type=std_logic lab=bleed_gate}
+T {with r5, a 1 mhz pole that keeps the mirror's noise out of the bands that fold to the if} 1230 520 0 0 0.2 0.2 {}

@@ -112,7 +112,7 @@ T {wire estimate} 270 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 480 480 0 0 {name=R6 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 450 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 510 0 1 {name=l60 sig_type=std_logic lab=bleed_source}
-T {degenerates the bleed by about 0.15 v, which cuts its noise current} 510 520 0 0 0.2 0.2 {}
+T {degenerates the bleed by 0.13 to 0.22 v, which cuts its noise current} 510 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 480 0 0 {name=R7 w=1u l=114u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 450 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 510 0 1 {name=l62 sig_type=std_logic lab=mirror_source}
@@ -123,4 +123,4 @@ C {lab_pin.sym} 960 510 0 1 {name=l64 sig_type=std_logic lab=bleed_gate}
 C {sg13g2_pr/cap_cmim.sym} 1200 480 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 450 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 510 0 1 {name=l66 sig_type=std_logic lab=bleed_gate}
-T {with r5, a 1 mhz pole that keeps the mirror's noise out of the bands that fold to the if} 1230 520 0 0 0.2 0.2 {}
+T {with r5, a 1.6 mhz pole that keeps the mirror's noise out of the bands that fold to the if} 1230 520 0 0 0.2 0.2 {}

@@ -608,3 +608,146 @@ near 1.3. Meeting both needs about half of the fixed capacitance on stage 1,
 that is a bank whose top plates join over much shorter distances than a 4 by
 8 array with a ring of dummies allows. Until then the receiver's benches
 simulate the oscillator's schematic with its wire estimates.
+
+'0' level budget
+----------------
+
+With no signal the comparator must read 0 at every corner and over mismatch,
+so the threshold ΔV (ref - det with no signal) must cover the detector's
+noise-only shift, the 3-sigma offsets of the detector pair, its replica and
+the comparator, 3.09 times the sigma after the post-detection low-pass (a
+'0' read as '1' at most once in 1e3), and 3 mV to spare. Every decode bench
+is noise-free, so ``make zero_level`` (``benches/zero_level.py`` at the five
+corners) estimates each term from small runs of the blocks:
+
+- IF output noise. The mixer runs in ``.noise`` with one switch on, since
+  with both held on the transconductor's noise cancels at the output.
+  Sources white at the switch pair's tail (transconductor, bleed, switches)
+  keep their one-switch-on density. Sources behind the match (the 50 Ohm
+  source, the board parts, the gate resistor) and behind a filtering node
+  (the bias lines, the bleed's mirror) are referred to the gate and folded
+  from LO ± f and 3LO ± f with a conversion of 2/π and 2/(3π). The rest of
+  the chain (mixer loads, IF amplifier, detector) comes from ``.noise`` of
+  the chain with both LO gates on. The worst over LOs at 408 MHz ± 10 to
+  50 MHz is kept.
+- Noise-only shift. The detector's static transfer det - ref against a DC
+  differential input at the IF output's common mode, averaged over a
+  Gaussian of the IF noise's rms.
+- Sigma after the low-pass. The square-law term, with the detector's
+  curvature averaged over the same Gaussian, turns the IF density into a
+  low-frequency density of curvature² / 2 times the integral of its square,
+  which the low-pass passes over π/2 times its corner. The detector's own
+  noise is added.
+- Offsets. The threshold of the detector alone, fed from the IF output's
+  common mode through two rppd resistors, over mismatch seeds 101 to 110
+  (rms about the nominal run), and the comparator's offset from a ramp of
+  ±20 mV over 5 us with the comparator strobed at 16 MHz, on the same seeds.
+  Both are combined as a root sum of squares.
+
+ngspice has no periodic noise analysis, so the noise terms are estimates.
+They leave out the switches' noise while they cross, the higher LO
+harmonics, and the IF amplifier's residual output offset under mismatch
+(which moves the threshold of ``if_response`` with 10 samples at ss_hot
+as low as -182 mV until the offset loop's range is mended). The first
+version of the fold took the bleed's mirror as white at the tail, as its
+static figure at 30 MHz is 6.7 times the transconductor's, and gave 160 mV
+rms at the IF output at tt. The mirror's noise leaves its diode node through
+a pole of some tens of MHz, far below the LO sidebands that fold to the IF,
+so it is now folded like the match.
+
+Terms of the present circuits (``make zero_level ZERO_LEVEL_JOBS=1``,
+commit 98f8ced, estimate):
+
+===========================  ======  =======  ======  =======  ======
+term                         tt      ss_cold  ss_hot  ff_cold  ff_hot
+===========================  ======  =======  ======  =======  ======
+IF output noise, rms         82.9    103.1    68.9    86.3     62.9
+noise-only shift             12.5    19.5     7.7     14.3     6.2
+sigma after the low-pass     1.37    2.01     0.90    1.50     0.74
+detector 3-sigma offset      4.90    4.87     4.84    4.94     4.91
+comparator 3-sigma offset    6.06    6.12     6.66    6.11     6.27
+offsets combined             7.80    7.82     8.24    7.86     7.96
+threshold ΔV                 48.0    52.1     47.1    47.0     42.1
+margin                       20.5    15.6     25.4    17.3     22.7
+===========================  ======  =======  ======  =======  ======
+
+All figures are in mV. The low-pass corner is 292.6, 276.7, 273.8, 314.4 and
+313.2 kHz in the same order. Seed 103 sets the detector's largest offset
+(-3.8 to -3.9 mV) and seed 110 the comparator's (4.9 to 5.4 mV).
+
+The circuits of commit 5c9a8c8, run with the same estimate, gave:
+
+===========================  ======  =======  ======  =======  ======
+term                         tt      ss_cold  ss_hot  ff_cold  ff_hot
+===========================  ======  =======  ======  =======  ======
+IF output noise, rms         89.5    101.7    80.1    94.3     67.0
+noise-only shift             15.7    20.6     11.6    17.9     8.2
+sigma after the low-pass     1.63    2.00     1.31    1.77     0.91
+offsets combined             8.39    8.18     8.78    8.45     8.50
+threshold ΔV                 45.8    47.0     46.2    44.9     44.0
+margin                       13.6    9.0      18.8    10.1     21.5
+===========================  ======  =======  ======  =======  ======
+
+The budget held at every corner by this estimate before the changes below,
+with 9.0 mV at ss_cold. The changes were made for the causes the corner
+review named, and each moved its own term:
+
+- The mixer's gate resistor of 1.9 kOhm loaded the match at about the
+  transformed source resistance and so took about half the signal power.
+  At 5.6 kOhm (``l=21u``) the gain from the source's EMF to the gate at
+  408 MHz rose from 8.8 to 11.9 dB at tt (11.6 to 12.1 dB over the
+  corners), and the gate
+  resistor's share of the tail noise fell from 0.14 to 0.10 of the
+  transconductor's while the source's rose from 0.18 to 0.37.
+- The PMOS bleed carried 0.90 of the transconductor's noise power at tt.
+  An rppd resistor of 19 squares (0.13 to 0.22 V over the corners) under
+  the bleed and six
+  times that under its mirror diode cut it to 0.27. An RC of 100 kOhm and
+  1 pF between the mirror diode and the bleed's gate puts a pole near
+  1.6 MHz ahead of the mirror's noise, whose folded share fell from 0.12 to
+  below 0.001.
+- The detector pair and replica of 2 um² each gave a threshold spread of
+  5.7 mV (3 sigma). At 4 um² (``w=4u l=1u``) it is 4.9 mV, and what is left
+  comes mostly from the current mirrors around the replica node. A first
+  try at 8 um² (``w=8u l=1u ng=2``) gave 4.3 mV, but its vgs was 30 mV lower
+  than the ``l=0.5u`` device's, so det and ref rose by 30 mV, the
+  comparator's PMOS pair lost headroom at ss_cold and its 3-sigma offset
+  rose from 5.9 to 7.8 mV, and to 9.1 mV with the higher threshold below.
+  At ``w=4u l=1u`` the detector output sits 10 mV above its old level at
+  ss_cold and the comparator's offset is back at 6.1 mV.
+- The threshold was held flat over temperature (44.0 to 47.0 mV) while the
+  noise-only shift is 1.8 to 2.2 times larger cold than hot. The threshold now taps
+  0.13 of the replica's vgs instead of 0.094 and takes iref/20 instead of
+  iref/8 into its divider, so it falls by about 0.06 mV/K, and with the
+  vgs it is higher at the slow corners, where the IF gain and the shift are
+  highest: 52.1 mV at ss_cold and 47.1 mV at ss_hot.
+
+After the changes the mixer's conversion gain at a 50 MHz IF, from the gate
+with the one-switch-on static gain times 2/π, is 1.5 (ss_hot) to 5.6 dB
+(ff_cold). The IF output noise at ss_cold did not fall, because there the
+mixer's loads (10.9 nV/√Hz at the mixer output at 30 MHz) and the IF
+amplifier's first pair set most of it, while the signal at the gate rose by
+3 dB.
+By this estimate the IF output noise is over the level plan's 60 mV rms at
+every corner but ff_hot, before and after the changes, and the budget
+above is met with that noise.
+
+The IF chain after these changes (``signoff sim signoff/gotif.toml
+if_response --corner X -j 1`` on the circuits of commit 98f8ced, nominal
+run), with the figures of the same bench on commit 5c9a8c8 in brackets:
+
+=======  ===============  ============  ============  ==============  =================
+corner   IF gain          phase margin  threshold     low-pass        gain at 370 MHz
+=======  ===============  ============  ============  ==============  =================
+tt       51.6 (51.3) dB   91.4 deg      48.0 (45.8)   292.6 (294.7)   -2.6 (-1.1) dB
+ss_cold  53.6 (53.5) dB   91.2 deg      52.1 (47.0)   276.6 (277.7)   -7.6 (-6.1) dB
+ss_hot   49.4 (49.6) dB   91.8 deg      47.1 (46.2)   273.5 (275.9)   -10.2 (-8.0) dB
+ff_cold  52.2 (51.8) dB   91.0 deg      47.0 (44.9)   314.5 (316.6)   3.6 (4.9) dB
+ff_hot   48.7 (48.3) dB   92.4 deg      42.1 (44.0)   313.3 (316.6)   1.5 (2.8) dB
+=======  ===============  ============  ============  ==============  =================
+
+Thresholds are in mV and low-pass corners in kHz. The 10 mismatch samples of
+the same runs still fail ``if_gain_mismatch`` at ss_hot (4 of 10 under 45 dB,
+down to 14.2 dB) and leave 3, 6 and 1 samples without a loop crossover at
+tt, ss_cold and ff_cold, which is the offset loop's range and not the
+blocks changed here.

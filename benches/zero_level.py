@@ -337,9 +337,9 @@ def detector(folder, corner, common_mode):
     deck = DETECTOR.format(header=header(corner), cm=common_mode, half=SWEEP_HALF_V, sentinel=SENTINEL)
     log = simulate(folder, "detector", deck, ["detector_sweep.dat"])
     sweep = spice.read(folder / "detector_sweep.dat")
-    difference = 2.0 * sweep["v-sweep"] if "v-sweep" in sweep else None
-    if difference is None:
+    if "v-sweep" not in sweep:
         raise zl.EstimateError("the detector sweep holds no sweep column")
+    difference = 2.0 * sweep["v-sweep"]
     transfer = sweep["difference"] - np.interp(0.0, difference, sweep["difference"])
     return difference, transfer, figure(log, "lowpass_hz"), figure(log, "detector_noise_v"), figure(log, "ref_v")
 

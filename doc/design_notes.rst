@@ -751,3 +751,12 @@ the same runs still fail ``if_gain_mismatch`` at ss_hot (4 of 10 under 45 dB,
 down to 14.2 dB) and leave 3, 6 and 1 samples without a loop crossover at
 tt, ss_cold and ff_cold, which is the offset loop's range and not the
 blocks changed here.
+
+``signoff sim signoff/gotif.toml reception_weak --corner ss_cold -j 1`` on
+the circuits of commit 98f8ced decoded the -55 dBm pair (word 1, IF
+36.3 MHz) with a step of 129.5 mV, against 128.2 mV before the changes, so
+the chain limits there and the 3 dB won at the gate hardly shows in the
+step. Its printed threshold of 37.5 mV is read before the chain has settled;
+the settled threshold of 52.1 mV is 0.40 of the step, up from 0.37, and
+under half of it by 12.7 mV. The run drew 37.0 uA in the mixer and 6.2 uA in
+the detector, and took 1595 s of CPU. ss_hot was not run.

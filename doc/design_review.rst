@@ -287,3 +287,128 @@ Review of the revised plan
      - minor
      - Reception prints ``startup_ns`` at its loaded word.
      - ``reception`` at five corners. Run at ss_cold, ss_hot, ff_cold, ff_hot and the two supply crossings: 91.8 to 125.3 ns (``make crossings``).
+
+Review of the corners, mismatch and drawn oscillator
+----------------------------------------------------
+
+The receiver with its closed corners, its transistor prescaler and its drawn
+oscillator was read as netlists, layout scripts, extracted capacitances and
+CI logs, with short single-block runs, two runs of the chain with the ring
+running, 40 mismatch samples of ``if_response`` at the slow corners and a
+clean clone's CI. The plan was changed where a finding showed it wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and whether it has run
+   * - R5.1
+     - The '0' level had no measured margin. Every decode bench is
+       noise-free, and the IF noise alone raises the detector output while
+       the offsets of detector, replica and comparator move it further,
+       against a threshold of 46.6 mV at ss_cold: about 6 mV to spare by a
+       first estimate.
+     - serious
+     - The '0' level budget of the level plan. The threshold now falls with
+       temperature as the noise-only shift does, the detector pair and
+       replica are 4 by 1 um, and the mixer's gate resistor and bleed were
+       changed (design notes, '0' level budget).
+     - ``make zero_level`` estimates each term at the five corners (static
+       ``.noise`` with one switch on, folded by hand, so an estimate). Run
+       on the merged circuits: @ZL@. The project row ``threshold_mismatch``
+       holds the threshold of each of 10 samples at ss_cold and ss_hot
+       against the budget's bar (run in every ``signoff run``). The rows
+       ``sensitivity`` and ``sensitivity_mismatch`` and the check of the
+       estimate against a ``trrandom`` transient come with the model and
+       are pending.
+   * - R5.2
+     - The offset loop corrected only about ±4.5 mV at the IF input against
+       an input offset of several mV under mismatch. Of 10 samples of
+       ``if_response`` at ss_cold, 4 failed their crossover measure and 2
+       more fell to 11.5 and 17.1 dB.
+     - serious
+     - Run with mismatch on one group at a time, the mixer's switches set
+       5.3 mV of the 5.7 mV rms input offset at ss_cold. The loop's range was
+       widened to ±33.1 mV at ss_cold and ±43.9 mV at ss_hot (5.9 and 7.3
+       sigma) with more injection current, little degeneration and longer
+       sense loads (design notes, offset loop under mismatch).
+     - Locked row ``if_gain_mismatch`` and the project rows
+       ``offset_loop_residual``, ``offset_loop_range_use`` and
+       ``threshold_mismatch``, each over 10 samples at ss_cold and ss_hot.
+       Run on the merged circuits with ``signoff sim signoff/gotif.toml
+       if_response --corner X`` at the five corners: IF gain 48.0 to
+       53.7 dB over every sample, range in use at most 0.39, residual at
+       most 0.026 mV, threshold at least 40.2 mV. Runs in every
+       ``signoff run``.
+   * - R5.3
+     - The IF ``.noise`` held both LO gates on, where the transconductor's
+       noise cancels at the output, so the front end's noise was counted low;
+       the gate resistor took about half the signal power and the bleed
+       added about 85% of the transconductor's noise.
+     - serious
+     - The estimate takes the mixer with one switch on and folds the
+       band-limited sources from both sidebands and 3LO ± IF. The gate
+       resistor is 5.6 kOhm (source-to-gate gain 8.8 to 11.9 dB at tt) and
+       the bleed is degenerated, with an RC ahead of its gate (its noise
+       share 0.90 to 0.27 of the transconductor's).
+     - ``make zero_level`` (run, figures above). The model's noise check
+       against a ``trrandom`` transient comes with the model and is pending.
+   * - R5.4
+     - The drawn ring runs 28% below its schematic with a tuning ratio near
+       1.3, short of the spread it must cover.
+     - serious
+     - Bank split over two stages at equal current, larger units, wiring
+       budgets a node, schematic back-annotated (frequency plan).
+     - Not built yet; listed as pending (``oscillator_extracted``).
+   * - R5.5
+     - The replica loop's stability is not shown, and its output device
+       sits at the edge of saturation at ss_cold.
+     - serious
+     - Locked row ``replica_loop_stability`` with a ``replica_loop`` deck,
+       and more loop gain.
+     - Comes with the redrawn ring; the row is listed as pending.
+   * - R5.6
+     - CI took 86 minutes, and no run outside tt had the whole circuit with
+       its logic acting.
+     - serious
+     - ``calibration`` is the whole top level from power-up with the logic
+       in ``d_cosim`` at every corner, and stops shortly after ``done``. The
+       prescaler's chirp has a bench of its own (``prescaler``, project row
+       ``prescaler_division``). The receiver releases reset at 0.2 us and
+       starts its pair soon after ``done``. Seeded tuning runs skip the
+       word-15 power-up.
+     - ``calibration`` and ``prescaler`` at five corners in every ``signoff
+       run``. The CPU of each bench is in the README, and ``.ci/run`` prints
+       its wall time: @CI@.
+   * - R5.7
+     - Bit 0 of the bank is not common-centroid and the two outputs are not
+       interleaved, so one ring node carries 2.1 fF more than the other.
+     - minor
+     - Both outputs interleaved and bit 0 centred in the redrawn bank.
+     - Comes with the redrawn ring; pending.
+   * - R5.8
+     - Smaller slips: the threshold held flat over temperature, the detector
+       pair's offset not budgeted, the low-pass capacitors as PMOS gates
+       near inversion, the sense pair's tail fingers off the mirror rule, a
+       waveform test that asserts nothing, a pending row citing the first
+       ring's CPU, the README's pair times of an older deck.
+     - minor
+     - The threshold and the detector pair are mended (R5.1). The
+       pending row and the README's pair times follow the present benches.
+     - Read in the design notes, the README and the pending list of this
+       commit. @R58@
+   * - R5.9
+     - The reception benches read the threshold while the chain still
+       settled from power-up (31 to 33 mV printed where the settled figure is
+       45 to 47 mV), and the '1' bit started before the chain had settled.
+     - serious
+     - The reception family idles 4.5 us, prints the chain's settling time
+       (``chain_settle_us``), reads ``threshold_mv`` over the last four
+       clock periods of the idle and compares it with the static threshold
+       from an operating point of the chain with both LO gates at vdd.
+     - Project row ``threshold_settled`` (at most 1 mV) on ``reception`` at
+       the five corners. @R59@

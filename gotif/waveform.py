@@ -24,11 +24,12 @@ def trace(t, *signals):
 
 
 def covers(time, start, stop):
-    """Raise unless the time axis covers the window from start to stop."""
+    """Number of samples from start to stop; raise unless the time axis covers that window."""
     if not start < stop:
         raise MeasureError(f"empty window {start:g} to {stop:g} s")
     if start < time[0] or stop > time[-1]:
         raise MeasureError(f"waveform from {time[0]:g} to {time[-1]:g} s does not cover {start:g} to {stop:g} s")
+    return int(np.count_nonzero((time >= start) & (time <= stop)))
 
 
 def rising_crossings(t, v, level):

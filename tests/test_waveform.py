@@ -7,8 +7,8 @@ TIME = np.linspace(1e-6, 2e-6, 1001)
 
 
 def test_window_inside_the_data():
-    covers(TIME, 1.2e-6, 1.8e-6)
-    covers(TIME, 1e-6, 2e-6)
+    assert covers(TIME, 1.2e-6, 1.8e-6) == 601
+    assert covers(TIME, 1e-6, 2e-6) == 1001
 
 
 @pytest.mark.parametrize("start, stop", [(0.9e-6, 1.5e-6), (1.5e-6, 2.1e-6), (0.5e-6, 2.5e-6)])

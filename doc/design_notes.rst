@@ -853,8 +853,9 @@ corners) estimates each term from small runs of the blocks:
 ngspice has no periodic noise analysis, so the noise terms are estimates.
 They leave out the switches' noise while they cross, the higher LO
 harmonics, and the IF amplifier's residual output offset under mismatch
-(which moves the threshold of ``if_response`` with 10 samples at ss_hot
-as low as -182 mV until the offset loop's range is mended). The first
+(before the offset loop's range was widened it moved the threshold of
+``if_response`` with 10 samples at ss_hot as low as -182 mV; the widened
+loop leaves at most 0.026 mV at the IF input). The first
 version of the fold took the bleed's mirror as white at the tail, as its
 static figure at 30 MHz is 6.7 times the transconductor's, and gave 160 mV
 rms at the IF output at tt. The mirror's noise leaves its diode node through
@@ -953,10 +954,11 @@ ff_hot   48.7 (48.3) dB   92.4 deg      42.1 (44.0)   313.3 (316.6)   1.5 (2.8) 
 =======  ===============  ============  ============  ==============  =================
 
 Thresholds are in mV and low-pass corners in kHz. The 10 mismatch samples of
-the same runs still fail ``if_gain_mismatch`` at ss_hot (4 of 10 under 45 dB,
-down to 14.2 dB) and leave 3, 6 and 1 samples without a loop crossover at
-tt, ss_cold and ff_cold, which is the offset loop's range and not the
-blocks changed here.
+the same runs, with the offset loop of that commit, failed ``if_gain_mismatch``
+at ss_hot (4 of 10 under 45 dB, down to 14.2 dB) and left 3, 6 and 1
+samples without a loop crossover at tt, ss_cold and ff_cold, which was the
+offset loop's range and not the blocks changed here. With the widened loop
+(below) every sample holds.
 
 ``signoff sim signoff/gotif.toml reception_weak --corner ss_cold -j 1`` on
 the circuits of commit 98f8ced decoded the -55 dBm pair (word 1, IF
@@ -966,3 +968,30 @@ step. Its printed threshold of 37.5 mV is read before the chain has settled;
 the settled threshold of 52.1 mV is 0.40 of the step, up from 0.37, and
 under half of it by 12.7 mV. The run drew 37.0 uA in the mixer and 6.2 uA in
 the detector, and took 1595 s of CPU. ss_hot was not run.
+
+The '0' level with the widened offset loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mixer and detector above were merged with the widened offset loop of the
+IF amplifier (commit 9ac185e). ``make zero_level ZERO_LEVEL_JOBS=2`` on those
+circuits gave, in mV and as an estimate:
+
+===========================  ======  =======  ======  =======  ======
+term                         tt      ss_cold  ss_hot  ff_cold  ff_hot
+===========================  ======  =======  ======  =======  ======
+IF output noise, rms         83.2    102.6    69.1    87.4     62.9
+noise-only shift             12.6    19.4     7.7     14.6     6.1
+sigma after the low-pass     1.40    2.00     0.92    1.58     0.75
+detector 3-sigma offset      4.90    4.87     4.84    4.94     4.91
+comparator 3-sigma offset    6.38    6.12     6.85    6.11     6.27
+offsets combined             8.04    7.82     8.39    7.86     7.96
+threshold ΔV                 48.0    52.1     47.1    47.0     42.1
+margin                       20.1    15.7     25.2    16.7     22.7
+===========================  ======  =======  ======  =======  ======
+
+The comparator's offsets are read from a ramp of ±20 mV over 80 strobes, so
+they come in steps of 0.5 mV. ``signoff sim signoff/gotif.toml if_response
+--corner X`` on the same circuits, with 10 mismatch samples at each corner,
+gave IF gains of 48.0 (ff_hot) to 53.7 dB (ss_cold) over every sample,
+thresholds of 40.2 (ff_hot) to 54.5 mV, phase margins of 73.4 to 90.5 degrees
+and at most 0.39 of the loop's range in use.

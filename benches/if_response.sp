@@ -17,17 +17,19 @@ rlo_n lo_n_drive lo_n 5k
 vlo_n lo_n_drive 0 dc {vdd} ac -0.5
 rrf rf 0 50
 xmix rf lo_p lo_n if_p if_n vbn vbp vdd 0 mixer
-xif if_p if_n out_p out_n out_p out_n vbn vbp vdd 0 if_amplifier
+xif if_p if_n out_p out_n out_p out_n vbn vbp 0 vdd 0 if_amplifier
 xdet out_p out_n det ref vbn vbp vdd 0 envelope_detector
 
 * loop broken at the sense inputs
+* Its mode source stays low for the receive figures and is raised for a second loop-gain run.
 * The inductors close the loop at DC only, and the capacitors replace the sense inputs by the
 * injected signal above a few hertz.
 rbr_lo_p vdd br_lo_p 5k
 rbr_lo_n vdd br_lo_n 5k
 rbr_rf br_rf 0 50
 xbr_mix br_rf br_lo_p br_lo_n br_if_p br_if_n vbn vbp vdd 0 mixer
-xbr_if br_if_p br_if_n br_out_p br_out_n br_sense_p br_sense_n vbn vbp vdd 0 if_amplifier
+xbr_if br_if_p br_if_n br_out_p br_out_n br_sense_p br_sense_n vbn vbp br_enable vdd 0 if_amplifier
+vmode br_enable 0 dc 0
 xbr_det br_out_p br_out_n br_det br_ref vbn vbp vdd 0 envelope_detector
 lbreak_p br_out_p br_sense_p 1e6
 lbreak_n br_out_n br_sense_n 1e6
@@ -84,6 +86,8 @@ op
 let out_cm_v = (v(out_p) + v(out_n)) / 2
 let threshold_mv = 1000 * (v(ref) - v(det))
 let out_offset_mv = 1000 * (v(out_p) - v(out_n))
+let vdd_v = v(vdd)
+set vdd_level = "$&vdd_v"
 
 * offset loop range in use
 * The injection pair shares one tail, so its current split is the use of its range. The sense
@@ -169,5 +173,29 @@ echo "lowpass_khz = $&lowpass_khz"
 * DC offset left at the output, referred to the input by the mid-band gain
 let residual_mv = abs($out_offset) / 10^(gain_mid_db / 20)
 echo "residual_mv = $&residual_mv"
+
+* acquisition mode loop gain
+alter vmode dc = $vdd_level
+ac dec 50 10 2g
+let loop = -(v(br_out_p) - v(br_out_n)) / (v(br_sense_p) - v(br_sense_n))
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+let fast_crossover_hz = -999
+let fast_crossover_phase = -999
+let fast_loop_gain_db = -999
+meas ac fast_loop_gain_db find loop_db at=10
+meas ac fast_crossover_hz when loop_db=0 cross=1
+meas ac fast_crossover_phase find loop_phase when loop_db=0 cross=1
+foreach figure fast_loop_gain_db fast_crossover_hz fast_crossover_phase
+  let value = $figure
+  if value = -999
+    echo "error: measurement $figure failed"
+    quit 1
+  end
+end
+let fast_phase_margin_deg = 180 + fast_crossover_phase
+echo "fast_phase_margin_deg = $&fast_phase_margin_deg"
+echo "fast_loop_gain_db = $&fast_loop_gain_db"
+echo "fast_crossover_hz = $&fast_crossover_hz"
 .endc
 .end

@@ -7,7 +7,7 @@ xbias iref vbn vbp vdd_bias vss bias
 xosc word0 word1 word2 word3 lo_p lo_n lo_ck vbn vbp vdd_osc vss oscillator
 xpre lo_ck enable lo_div vdd_pre vss prescaler
 xmix rf_in lo_p lo_n if_p if_n vbn vbp vdd_mix vss mixer
-xif if_p if_n out_p out_n out_p out_n vbn vbp vdd_if vss if_amplifier
+xif if_p if_n out_p out_n out_p out_n vbn vbp enable vdd_if vss if_amplifier
 xdet out_p out_n det ref vbn vbp vdd_det vss envelope_detector
 xcmp det ref clk data_out vbn vbp vdd_cmp vss comparator
 

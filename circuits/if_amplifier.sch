@@ -12,6 +12,7 @@ C {ipin.sym} -400 -520 0 0 {name=p5 lab=sense_p}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=sense_n}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=vbn}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=vbp}
+C {ipin.sym} -400 -400 0 0 {name=p11 lab=enable}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M11 l=0.25u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -294,3 +295,64 @@ C {lab_pin.sym} 1220 1570 0 1 {name=l181 sig_type=std_logic lab=m53_1}
 C {lab_pin.sym} 1180 1600 0 0 {name=l182 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 1630 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1600 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=M80 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l_M80_d sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} -20 1760 0 0 {name=l_M80_g sig_type=std_logic lab=enable}
+C {lab_pin.sym} 20 1730 0 1 {name=l_M80_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1760 0 1 {name=l_M80_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1760 0 0 {name=M81 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1730 0 1 {name=l_M81_d sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 220 1760 0 0 {name=l_M81_g sig_type=std_logic lab=enable}
+C {lab_pin.sym} 260 1790 0 1 {name=l_M81_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 1760 0 1 {name=l_M81_b sig_type=std_logic lab=vss}
+T {fast acquisition while enable is high} 30 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1760 0 0 {name=M63 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1730 0 1 {name=l_M63_d sig_type=std_logic lab=tail6}
+C {lab_pin.sym} 460 1760 0 0 {name=l_M63_g sig_type=std_logic lab=enable}
+C {lab_pin.sym} 500 1790 0 1 {name=l_M63_s sig_type=std_logic lab=fast_0}
+C {lab_pin.sym} 500 1760 0 1 {name=l_M63_b sig_type=std_logic lab=vss}
+T {small switches, the difference of their charge moves c5 by microvolts} 510 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=M64a l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1730 0 1 {name=l_M64a_d sig_type=std_logic lab=fast_1}
+C {lab_pin.sym} 700 1760 0 0 {name=l_M64a_g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 740 1790 0 1 {name=l_M64a_s sig_type=std_logic lab=fast_2}
+C {lab_pin.sym} 740 1760 0 1 {name=l_M64a_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1760 0 0 {name=M64b l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1730 0 1 {name=l_M64b_d sig_type=std_logic lab=fast_2}
+C {lab_pin.sym} 940 1760 0 0 {name=l_M64b_g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 1790 0 1 {name=l_M64b_s sig_type=std_logic lab=fast_3}
+C {lab_pin.sym} 980 1760 0 1 {name=l_M64b_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1760 0 0 {name=M64c l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1730 0 1 {name=l_M64c_d sig_type=std_logic lab=fast_3}
+C {lab_pin.sym} 1180 1760 0 0 {name=l_M64c_g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1220 1790 0 1 {name=l_M64c_s sig_type=std_logic lab=fast_4}
+C {lab_pin.sym} 1220 1760 0 1 {name=l_M64c_b sig_type=std_logic lab=vss}
+T {iref/4, with M70 to M77 nine times the sense tail} 990 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=M64d l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 1 {name=l_M64d_d sig_type=std_logic lab=fast_4}
+C {lab_pin.sym} -20 1920 0 0 {name=l_M64d_g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1950 0 1 {name=l_M64d_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1920 0 1 {name=l_M64d_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1920 0 0 {name=M65 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1950 0 1 {name=l_M65_d sig_type=std_logic lab=load_n}
+C {lab_pin.sym} 220 1920 0 0 {name=l_M65_g sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 260 1890 0 1 {name=l_M65_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 1920 0 1 {name=l_M65_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1920 0 0 {name=M66 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1950 0 1 {name=l_M66_d sig_type=std_logic lab=load_p}
+C {lab_pin.sym} 460 1920 0 0 {name=l_M66_g sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 500 1890 0 1 {name=l_M66_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1920 0 1 {name=l_M66_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 720 1920 0 0 {name=R6a w=0.5u l=937.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1890 0 1 {name=l_R6a_a sig_type=std_logic lab=load_n}
+C {lab_pin.sym} 720 1950 0 1 {name=l_R6a_b sig_type=std_logic lab=x_n}
+C {sg13g2_pr/rppd.sym} 960 1920 0 0 {name=R7a w=0.5u l=937.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 1890 0 1 {name=l_R7a_a sig_type=std_logic lab=load_p}
+C {lab_pin.sym} 960 1950 0 1 {name=l_R7a_b sig_type=std_logic lab=x_p}
+T {with R6, R7 one ninth, same swing and loop gain} 750 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2080 0 0 {name=M63b l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2050 0 1 {name=l_M63b_d sig_type=std_logic lab=fast_0}
+C {lab_pin.sym} 460 2080 0 0 {name=l_M63b_g sig_type=std_logic lab=enable}
+C {lab_pin.sym} 500 2110 0 1 {name=l_M63b_s sig_type=std_logic lab=fast_1}
+C {lab_pin.sym} 500 2080 0 1 {name=l_M63b_b sig_type=std_logic lab=vss}
+T {two in series against leakage into the sense tail at ff_hot} 510 2120 0 0 0.2 0.2 {}

@@ -526,6 +526,96 @@ large-signal settling needs a higher crossover or more sense current at the
 same crossover, and it is not yet met: the reception benches wait about 4 us
 from power-up and run without mismatch.
 
+Acquisition mode
+~~~~~~~~~~~~~~~~
+
+While ``enable`` is high, from the release of reset until ``done``, the loop
+runs in an acquisition mode. The switches M63 and M63b add a tail of iref/4
+(M64a to M64d) to the sense pair's iref/32, and the PMOS switches M65 and M66
+put R6a and R7a (937.5 um, one eighth of R6 and R7) in parallel with the
+loads. The sense current rises nine times and the loads fall to one ninth, so
+the DC swing and the loop gain stay as they are, while the slew rate on C5
+rises nine times and the crossover about eight times. When ``enable`` falls
+the switches open and the narrow-band loop starts from the voltage already on
+C5. An inverter of two small devices inside the block drives the PMOS gates.
+The switches are 0.5 by 0.5 um, so the difference of their channel charge
+moves C5 by microvolts.
+
+A single tail switch leaked 5.3 nA into the 224 nA sense tail at ff_hot in
+receive mode and raised the receive crossover there from 1406 to 1446 kHz.
+With l=2u it still leaked 4.0 nA. Two switches in series leak 1.9 nA, and the
+crossover is 1416 kHz.
+
+``if_response`` ties the new pin low for every receive figure, then raises
+the broken-loop copy's ``enable`` and repeats the loop-gain run. At the five
+corners (``signoff sim signoff/gotif.toml if_response --corner X``, commit
+e5e8ff2) the IF gain and the gain at 370 MHz are those of the table below to
+within 0.03 dB, and the phase margin (84.7 to 87.4 deg) to within 0.1 deg.
+The low-pass corner (275.9 to 316.6 kHz) and the threshold (43.95 to
+46.96 mV) did not move.
+
+=======  =================  =====================  ==========================
+corner   receive crossover  acquisition crossover  acquisition phase margin
+=======  =================  =====================  ==========================
+tt       1522 kHz           10.8 MHz               63.8 deg
+ss_cold  1339 kHz           11.1 MHz               61.3 deg
+ss_hot   947 kHz            7.04 MHz               71.4 deg
+ff_cold  2258 kHz           14.6 MHz               57.3 deg
+ff_hot   1416 kHz           8.46 MHz               70.7 deg
+=======  =================  =====================  ==========================
+
+With 10 samples (``--samples 10``, same commit) the acquisition mode crosses
+over at 9.47 to 11.5 MHz with 58.2 to 67.7 deg at ss_cold and at 6.16 to
+7.52 MHz with 69.8 to 74.6 deg at ss_hot. The rows on the loop are met with
+the figures of commit 1b7da85 to within 0.1%: residual 0.0011 to 0.0167 mV
+and 0.0020 to 0.0262 mV, range in use at most 0.332 and 0.258, IF gain at
+least 51.82 and 48.35 dB. The receive phase margin is 85.7 to 87.4 deg and
+87.3 to 87.8 deg. The draws of the mixer and of the IF amplifier's earlier
+devices did not move, but the new devices shift the draws of every device
+netlisted after them, so the detector now draws other samples and the
+threshold reads 41.71 to 52.05 mV at ss_cold and 41.03 to 51.22 mV at
+ss_hot. With the new devices of a first version cut from every net, the same
+draws gave the same thresholds (40.58 and 47.13 mV in two samples), so the
+thresholds belong to the draws and not to the change.
+
+The settling was read in transients outside CI of the mixer, IF amplifier,
+detector and comparator with the LO gates at vdd, on the circuits of commit
+e5e8ff2. The supply ramps from 0 to vdd in 100 ns, and ``enable`` comes from
+a kit buffer, high from 0.6 to 8 us. The runs use gear integration and a
+5 ns maximum step and stop at 14 us. The threshold is ref - det averaged over
+one clock period, and its final value is its mean from 13 to 14 us.
+
+=========  ============  ========  =================  =================  =========  ============
+seed       input offset  C5        IF output settled  threshold settled  threshold  kick at 8 us
+=========  ============  ========  =================  =================  =========  ============
+tt, none   0             0         at once            3.15 us            45.77 mV   -0.53 mV
+4          -3.6 mV       17.1 mV   1.51 us            4.24 us            45.19 mV   -0.40 mV
+6          8.0 mV        -35.0 mV  1.44 us            4.40 us            52.05 mV   -0.44 mV
+9          11.2 mV       -51.2 mV  1.79 us            4.83 us            49.61 mV   -0.51 mV
+=========  ============  ========  =================  =================  =========  ============
+
+The settling times count from the start of the supply ramp and hold the
+signal within 1 mV of its value, the IF output's before ``enable`` falls and
+the threshold's at the end. The IF output settles about 1 us after
+``enable`` rises, and the rest is the post-detection low-pass. When
+``enable`` falls the IF output offset jumps by 7 to 27 mV and is back within
+1 mV in 0.40 to 0.66 us, and the threshold dips by about 0.5 mV, at tt as
+well, so the kick is common to both sides. Every seed settles about 3 us
+before ``done``. The input offsets are those of the same seeds in the note
+above, since the mixer's draws did not move, and each threshold agrees with
+its ``if_response`` sample to 0.01 mV.
+
+Seeds 4 and 9 of the first version stopped with a time step too small at
+9.43 and 6.68 us (trouble with node vdd) and ran through with
+``reltol=1e-4``, seed 4 with the same figures. On commit e5e8ff2 every run
+went through at the default tolerance, while seed 9 with ``reltol=1e-4``
+stopped at 0.80 us. Seed 9 with ``reltol=1e-4`` and a 2 ns step gave the
+figures of the default run to within 0.01 mV.
+
+The IF amplifier's supply current in receive mode is 97.94 uA at tt (mean
+from 13 to 14 us), beside the 97.9 uA of tail currents at commit 1b7da85,
+and the acquisition mode adds 1.17 uA at tt and 0.84 to 0.89 uA at ss_cold.
+
 Figures at the five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -523,8 +523,8 @@ The run of seed 9 stopped at 12.8 us with a time step too small, and a first
 run of it at 5.2 us, so its settling time was not read. The old loop needed
 a larger swing for the same correction and was slower still. A faster
 large-signal settling needs a higher crossover or more sense current at the
-same crossover, and it is not yet met: the reception benches wait about 4 us
-from power-up and run without mismatch.
+same crossover. The acquisition mode below gives both while the search
+runs.
 
 Acquisition mode
 ~~~~~~~~~~~~~~~~

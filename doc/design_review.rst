@@ -336,14 +336,20 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        5.3 mV of the 5.7 mV rms input offset at ss_cold. The loop's range was
        widened to ±33.1 mV at ss_cold and ±43.9 mV at ss_hot (5.9 and 7.3
        sigma) with more injection current, little degeneration and longer
-       sense loads (design notes, offset loop under mismatch).
+       sense loads. While the search runs (``enable`` high) the sense pair
+       takes nine times its current into a ninth of its loads, so a sample
+       with 11.2 mV of input offset settles from power-up before ``done``
+       (design notes, offset loop under mismatch, acquisition mode).
      - Locked row ``if_gain_mismatch`` and the project rows
        ``offset_loop_residual``, ``offset_loop_range_use`` and
        ``threshold_mismatch``, each over 10 samples at ss_cold and ss_hot.
-       Run on the merged circuits with ``signoff sim signoff/gotif.toml
-       if_response --corner X`` at the five corners: IF gain 48.0 to
-       53.7 dB over every sample, range in use at most 0.39, residual at
-       most 0.026 mV, threshold at least 40.2 mV. Runs in every
+       Run at commit 27c7e4f with ``signoff sim signoff/gotif.toml
+       if_response --corner X`` at the five corners, 10 samples each: IF
+       gain 48.0 to 53.7 dB, range in use at most 0.39, residual at most
+       0.026 mV, threshold 42.4 to 55.1 mV, phase margin 62.5 to 90.9
+       degrees, and 51.3 to 70.9 degrees in the acquisition mode. The
+       settling from power-up under mismatch was run once outside CI, at
+       ss_cold on three seeds (design notes). Runs in every
        ``signoff run``.
    * - R5.3
      - The IF ``.noise`` held both LO gates on, where the transconductor's

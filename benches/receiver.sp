@@ -4,16 +4,18 @@ gotif receiver from power-up: reset, search with the logic in the loop, then a 1
 .include benches/rf_match.spice
 
 .param prf_dbm=-50
-.param pair_start=8.2u
+.param pair_start=7.8u
 .param bit=5u
 
-* supply, reference and clock
+* supply, reference, clock and reset
+* Reset is released 100 ns after the supply reaches vdd, as in the calibration bench, so done
+* rises near 7.56 us. The chain has been powered since t=0 and has settled by then.
 vsupply supply 0 pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5
 iref vdd iref {iref}
 vclock clock_src 0 pulse(0 {vdd} 50n 1n 1n 30.25n 62.5n)
 rclock clock_src clk 50
-vreset reset_src 0 pwl(0 0 500n 0 501n {vdd})
+vreset reset_src 0 pwl(0 0 200n 0 201n {vdd})
 rreset reset_src rst_n 50
 
 * rf generator, 50 ohm, ook envelope with 20 ns edges
@@ -37,7 +39,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option xtrtol=7
-tran 50p 18.3u 0 50p
+tran 50p 17.9u 0 50p
 rusage time
 wrdata receiver.txt v(data_out) v(clk) v(rst_n) v(done) v(xdut.word0) v(xdut.word1) v(xdut.word2) v(xdut.word3) v(xdut.xcore.lo_ck)
 .endc

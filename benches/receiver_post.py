@@ -9,7 +9,7 @@ from gotif.oscillation import frequency
 from gotif.spice import analysis_time, read
 from gotif.waveform import level_at
 
-PAIR_START = 8.2e-6
+PAIR_START = 7.8e-6
 BIT_TIME = 5e-6
 LO_WINDOW = 1e-6
 BITS = 4

@@ -1,6 +1,8 @@
 import argparse
 import os
+import re
 import resource
+import sys
 from pathlib import Path
 
 import tuning
@@ -8,14 +10,21 @@ from gotif import spice
 from gotif.decode import decoded
 from gotif.logic import RF_HZ, if_hz, search
 from gotif.oscillation import frequency, startup_time
-from gotif.reception import detector_levels, edge_word, emf_amplitude, tone_amplitude
-from gotif.waveform import average
+from gotif.reception import detector_levels, edge_word, emf_amplitude, settling_time, tone_amplitude
+from gotif.waveform import MeasureError, average
 
 ROOT = Path(__file__).resolve().parents[1]
 BITS = 4
-IDLE = (1e-6, 3e-6)
-PAIR_START = 3e-6
 BIT_TIME = 5e-6
+CLOCK_PERIOD = 62.5e-9
+
+# The chain settles from power-up with a time constant of about 0.6 us, to within 1 mV by about
+# 4 us at tt, so the pair waits for 4.5 us and the threshold is read over the last four clock
+# periods before it. The ring has started by 1 us at every corner.
+PAIR_START = 4.5e-6
+THRESHOLD_WINDOW = (PAIR_START - 4 * CLOCK_PERIOD, PAIR_START)
+IDLE = (1e-6, PAIR_START)
+SETTLE_TOLERANCE = 1e-3
 STOP = PAIR_START + 2 * BIT_TIME + 50e-9
 LATE_ONE = (PAIR_START + 0.8 * BIT_TIME, PAIR_START + BIT_TIME)
 STARTUP_TAIL = 200e-9
@@ -80,6 +89,54 @@ wrdata reception.dat {vectors}
 """
 
 
+STATIC = """* static threshold, both lo gates held at vdd
+.include "{header}"
+.include "{netlist}"
+.include "{root}/benches/rf_match.spice"
+
+vsupply vdd 0 {{vdd}}
+iref vdd iref {{iref}}
+vclock clk 0 0
+xmatch 0 rf_in 0 rf_match
+
+* The switch pair shares the tail current with both gates high, as it does on average while
+* the ring runs, so the chain sits at the operating point the settled threshold is read at.
+xbias iref vbn vbp vdd 0 bias
+xmix rf_in vdd vdd if_p if_n vbn vbp vdd 0 mixer
+xif if_p if_n out_p out_n out_p out_n vbn vbp vdd 0 if_amplifier
+xdet out_p out_n det ref vbn vbp vdd 0 envelope_detector
+xcmp det ref clk data_out vbn vbp vdd 0 comparator
+
+* wire estimates as in the top level
+cw_if_p if_p 0 5f
+cw_if_n if_n 0 5f
+cw_out_p out_p 0 5f
+cw_out_n out_n 0 5f
+cw_det det 0 3f
+cw_ref ref 0 3f
+cw_rf rf_in 0 10f
+cload_data data_out 0 10f
+
+.control
+set num_threads=1
+op
+let threshold_static_mv = 1000 * (v(ref) - v(det))
+print threshold_static_mv
+.endc
+.end
+"""
+
+
+def static_threshold(folder):
+    """Threshold of the chain at its operating point with both LO gates held at vdd, in volts."""
+    deck = STATIC.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+    log = spice.run(deck, folder, "static")
+    found = re.findall(r"^threshold_static_mv = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise spice.SimulationError(f"static: {len(found)} thresholds in the log, one expected")
+    return float(found[0]) * 1e-3
+
+
 def spice_time(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     value = float(text[:-1]) * scale[text[-1]] if text[-1:] in scale else float(text)
@@ -115,15 +172,21 @@ def main():
     frequencies = tuning.word_frequencies(folder)
     word = search(frequencies) if options.word == "search" else edge_word(frequencies, RF_HZ, IF_LOW, IF_HIGH)
 
+    static = static_threshold(folder)
     spice.run(receiver_deck(word, options.dbm, options.max_step), folder, "reception", ["reception.dat"])
     wave = spice.read(folder / "reception.dat")
     time = wave["time"]
     pair = (PAIR_START, PAIR_START + 2 * BIT_TIME)
 
-    f_lo = frequency(time, wave["v(xdut.lo_ck)"], *IDLE, vdd / 2)
-    startup = startup_time(time, wave["v(xdut.lo_ck)"], IDLE[0], tail=STARTUP_TAIL)
-    threshold, step = detector_levels(time, wave["v(xdut.det)"], wave["v(xdut.ref)"], IDLE, LATE_ONE)
-    ripple = tone_amplitude(time, wave["v(xdut.out_p)"] - wave["v(xdut.out_n)"], f_lo, *IDLE)
+    try:
+        f_lo = frequency(time, wave["v(xdut.lo_ck)"], *IDLE, vdd / 2)
+        startup = startup_time(time, wave["v(xdut.lo_ck)"], IDLE[0], tail=STARTUP_TAIL)
+        difference = wave["v(xdut.det)"] - wave["v(xdut.ref)"]
+        settled = settling_time(time, difference, 0.0, THRESHOLD_WINDOW, SETTLE_TOLERANCE, CLOCK_PERIOD)
+        threshold, step = detector_levels(time, wave["v(xdut.det)"], wave["v(xdut.ref)"], THRESHOLD_WINDOW, LATE_ONE)
+        ripple = tone_amplitude(time, wave["v(xdut.out_p)"] - wave["v(xdut.out_n)"], f_lo, *IDLE)
+    except MeasureError as error:
+        sys.exit(f"reception: {error}")
     result = decoded(time, wave["v(data_out)"], wave["v(clk)"], vdd, PAIR_START, bit_time=BIT_TIME)
     supply = average(time, -wave["i(vsupply)"], *pair)
     blocks = {block: average(time, wave[f"i(vsupply_{block})"], *pair) for block in BLOCKS}
@@ -138,7 +201,10 @@ def main():
     print(f"if_mhz = {if_hz(f_lo) / 1e6:.3f}")
     print(f"lo_ripple_mv = {ripple * 1e3:.3f}")
     print(f"startup_ns = {startup * 1e9:.2f}")
+    print(f"chain_settle_us = {settled * 1e6:.3f}")
     print(f"threshold_mv = {threshold * 1e3:.2f}")
+    print(f"threshold_static_mv = {static * 1e3:.2f}")
+    print(f"threshold_error_mv = {abs(threshold - static) * 1e3:.2f}")
     print(f"step_mv = {step * 1e3:.2f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 

@@ -106,12 +106,14 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # word 0 from power-up opens the stepped run, word 15 gets a power-up run of its own
+    # Start-up is a row of the corners only, so a mismatch sample skips the word-15 run.
     t, lo, current = stepped_run(folder)
     frequencies = tuning.word_frequencies(t, lo)
     startups = [startup_time(t, lo, POWER_UP_STOP, tail=TAIL)]
     supply = average(t, current, POWER_UP_STOP - TAIL, POWER_UP_STOP)
-    t, lo, _ = simulate(folder, f"power_up_word{tuning.WORDS - 1}", tied(tuning.WORDS - 1), POWER_UP_STOP)
-    startups.append(startup_time(t, lo, POWER_UP_STOP, tail=TAIL))
+    if not os.environ.get("SIGNOFF_SEED"):
+        t, lo, _ = simulate(folder, f"power_up_word{tuning.WORDS - 1}", tied(tuning.WORDS - 1), POWER_UP_STOP)
+        startups.append(startup_time(t, lo, POWER_UP_STOP, tail=TAIL))
     write_frequencies(folder / "frequencies.csv", frequencies)
 
     monotonic, step = tuning.tuning_figures(frequencies)

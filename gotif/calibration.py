@@ -112,3 +112,58 @@ def search_division(t, lo_ck, lo_div, level, enabled, disabled, start_delay, ske
     if np.any(np.abs(ratios - PRESCALE) > DIVISION_TOLERANCE):
         raise MeasureError(f"lo_div spans {ratios.min():.3f} to {ratios.max():.3f} LO cycles, {PRESCALE} expected")
     return ratios
+
+
+def pin_words(t, bits, vdd, start, stop, hold):
+    """Words on the bit lines (LSB first) from START to STOP, each held at least HOLD seconds, in order."""
+    time, lines = trace(t, *bits)
+    covers(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    time = time[inside]
+    codes = np.zeros(time.size, dtype=int)
+    for bit, values in enumerate(lines):
+        codes |= (values[inside] > vdd / 2).astype(int) << bit
+    changes = np.flatnonzero(np.diff(codes)) + 1
+    starts = np.concatenate(([0], changes))
+    ends = np.concatenate((changes, [time.size - 1]))
+    words = []
+    for first, last in zip(starts, ends):
+        if time[last] - time[first] >= hold and (not words or words[-1] != codes[first]):
+            words.append(int(codes[first]))
+    return words
+
+
+def search_trials(words, final, bits=4):
+    """Trial words of the search and whether each passed, from the words seen on the pins after reset.
+
+    The pins show 0 in reset, then each trial word in turn, then FINAL, the word held after done,
+    which equals the last trial word when that trial passed. A trial passed when its bit is still
+    set in the word that follows it.
+    """
+    words = list(words)
+    if len(words) < bits + 1 or words[0] != 0:
+        raise MeasureError(f"words {words} do not start with 0 and hold {bits} trials")
+    if words[-1] != final:
+        raise MeasureError(f"words {words} do not end on the final word {final}")
+    trials = []
+    word = 0
+    for position, bit in enumerate(reversed(range(bits))):
+        trial = word | 1 << bit
+        if words[position + 1] != trial:
+            raise MeasureError(f"trial {position + 1} shows word {words[position + 1]}, {trial} expected from {words}")
+        following = words[position + 2] if position + 2 < len(words) else final
+        passed = bool(following >> bit & 1)
+        word = trial if passed else word
+        trials.append((trial, passed))
+    expected = [0] + [trial for trial, _ in trials] + ([] if trials[-1][1] else [word])
+    if words != expected or word != final:
+        raise MeasureError(f"words {words} are not a search ending on {final}, {expected} expected")
+    return trials
+
+
+def end_stop(trials):
+    """1 when every trial failed (word 0) or every trial passed (word 15)."""
+    passes = [passed for _, passed in trials]
+    if not passes:
+        raise MeasureError("no trials")
+    return int(all(passes) or not any(passes))

@@ -57,3 +57,31 @@ def edge_word(frequencies_hz, rf_hz, low_hz, high_hz):
     if not inside:
         raise MeasureError(f"no word puts the IF between {low_hz / 1e6:g} and {high_hz / 1e6:g} MHz")
     return max(inside, key=lambda word: intermediate[word])
+
+
+def settling_time(t, v, start, window, tolerance, span):
+    """Time after which v stays within TOLERANCE of its mean over WINDOW, searched from START.
+
+    V is first averaged over SPAN centred on each point of a uniform grid, so a clocked load's
+    kick does not count. The window must follow the settling, otherwise v is still moving.
+    """
+    time, (values,) = trace(t, v)
+    covers(time, start, window[1])
+    if not span > 0.0 or not tolerance > 0.0:
+        raise MeasureError(f"span {span:g} s and tolerance {tolerance:g} must be positive")
+    if window[0] - span < start:
+        raise MeasureError(f"window from {window[0]:g} s leaves no settling after {start:g} s")
+    final = average(time, values, *window)
+
+    step = span / 16
+    grid = np.arange(start + span / 2, window[1] - span / 2, step)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    centred = (np.interp(grid + span / 2, time, area) - np.interp(grid - span / 2, time, area)) / span
+    away = np.flatnonzero(np.abs(centred - final) > tolerance)
+    if away.size == 0:
+        return float(start)
+    settled = grid[away[-1]] + step
+    if settled > window[0]:
+        raise MeasureError(f"v is still {abs(centred[away[-1]] - final) * 1e3:.2f} mV from its final value "
+                           f"at {grid[away[-1]]:g} s, inside the window from {window[0]:g} s")
+    return float(settled)

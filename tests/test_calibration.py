@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from gotif.calibration import (DIVISION_TOLERANCE, division_ratios, enable_window, held_word, highest_division_hz,
-                               search_division, settling)
+from gotif.calibration import (DIVISION_TOLERANCE, division_ratios, enable_window, end_stop, held_word,
+                               highest_division_hz, pin_words, search_division, search_trials, settling)
 from gotif.waveform import MeasureError
 
 VDD = 1.2
@@ -175,3 +175,58 @@ def test_divider_that_stops_early_fails():
     time, lo, _, divided = search_trace(stop_after=1.5e-6)
     with pytest.raises(MeasureError):
         search_division(time, lo, divided, VDD / 2, 0.5e-6, 2.5e-6, 100e-9, 5e-9, 200e-9)
+
+
+def word_lines(changes, time=TIME, glitch=None):
+    """Bit lines (LSB first) holding each word of CHANGES, a list of (time, word), from its time on."""
+    codes = np.zeros(time.size, dtype=int)
+    for at, word in changes:
+        codes[time >= at] = word
+    if glitch is not None:
+        at, word = glitch
+        codes[(time >= at) & (time < at + 0.5e-9)] = word
+    return [np.where(codes >> bit & 1, VDD, 0.0) for bit in range(4)]
+
+
+SEARCH = [(0.0, 0), (1.2e-6, 8), (2.9e-6, 4), (4.6e-6, 6), (6.3e-6, 7), (7.9e-6, 6)]
+
+
+def test_pin_words_in_order():
+    time = np.linspace(0.0, STOP, 9000001)
+    lines = word_lines(SEARCH, time, glitch=(2.9e-6 - 0.5e-9, 12))
+    assert pin_words(time, lines, VDD, 0.5e-6, STOP, 20e-9) == [0, 8, 4, 6, 7, 6]
+
+
+def test_pin_words_of_a_truncated_line_fail():
+    lines = word_lines(SEARCH)
+    lines[2] = lines[2][:-10]
+    with pytest.raises(MeasureError):
+        pin_words(TIME, lines, VDD, 0.5e-6, STOP, 20e-9)
+
+
+@pytest.mark.parametrize("words, final, passes, stop", [
+    ([0, 8, 4, 6, 7, 6], 6, [False, True, True, False], 0),
+    ([0, 8, 4, 2, 1, 0], 0, [False, False, False, False], 1),
+    ([0, 8, 12, 14, 15], 15, [True, True, True, True], 1),
+    ([0, 8, 12, 10, 11], 11, [True, False, True, True], 0),
+])
+def test_search_trials_known_answer(words, final, passes, stop):
+    trials = search_trials(words, final)
+    assert [passed for _, passed in trials] == passes
+    assert [word for word, _ in trials] == words[1:5]
+    assert end_stop(trials) == stop
+
+
+@pytest.mark.parametrize("words, final", [
+    ([0, 8, 4, 2, 1], 0),
+    ([0, 8, 4, 2, 1, 0], 1),
+    ([0, 4, 2, 1, 0], 0),
+    ([8, 4, 2, 1, 0], 0),
+    ([0, 8, 12, 6, 7], 7),
+    ([0, 1, 2, 4, 8], 8),
+    ([0, 8, 12, 14], 14),
+    ([], 0),
+])
+def test_search_trials_of_a_garbled_search_fail(words, final):
+    with pytest.raises(MeasureError):
+        search_trials(words, final)

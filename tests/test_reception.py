@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from gotif.reception import detector_levels, edge_word, emf_amplitude, tone_amplitude
+from gotif.reception import detector_levels, edge_word, emf_amplitude, settling_time, tone_amplitude
+from gotif.waveform import MeasureError
 
 F_LO = 371.3e6
 
@@ -121,3 +122,44 @@ def test_edge_word_with_an_lo_above_the_rf():
 def test_edge_word_out_of_band_fails():
     with pytest.raises(ValueError):
         edge_word([500e6, 470e6, 300e6], 408e6, 10e6, 50e6)
+
+
+WINDOW = (4.25e-6, 4.5e-6)
+CLOCK = 62.5e-9
+
+
+def power_up(tau, level=-0.045, kick=0.0):
+    """det - ref from power-up, settling exponentially to LEVEL, with a square kick at the clock."""
+    time = uneven(0.0, 4.6e-6)
+    values = level * (1 - np.exp(-time / tau)) + kick * np.sign(np.sin(2 * np.pi * time / CLOCK))
+    return time, values
+
+
+@pytest.mark.parametrize("tau", [0.3e-6, 0.6e-6])
+def test_settling_time_known_answer(tau):
+    time, values = power_up(tau)
+    # within 1 mV of 45 mV after tau * ln(45)
+    assert settling_time(time, values, 0.0, WINDOW, 1e-3, CLOCK) == pytest.approx(tau * np.log(45), rel=0.02)
+
+
+def test_settling_time_ignores_the_clock_kick():
+    time, values = power_up(0.6e-6, kick=0.004)
+    assert settling_time(time, values, 0.0, WINDOW, 1e-3, CLOCK) == pytest.approx(0.6e-6 * np.log(45), rel=0.02)
+
+
+def test_settling_into_the_window_fails():
+    time, values = power_up(0.6e-6)
+    values = values + np.where(time > 4.35e-6, 0.005, 0.0)
+    with pytest.raises(MeasureError):
+        settling_time(time, values, 0.0, WINDOW, 1e-3, CLOCK)
+
+
+def test_settling_of_missing_or_short_input_fails():
+    time, values = power_up(0.6e-6)
+    with pytest.raises(MeasureError):
+        settling_time(time, None, 0.0, WINDOW, 1e-3, CLOCK)
+    keep = time < 4.4e-6
+    with pytest.raises(MeasureError):
+        settling_time(time[keep], values[keep], 0.0, WINDOW, 1e-3, CLOCK)
+    with pytest.raises(MeasureError):
+        settling_time(time, values[:-3], 0.0, WINDOW, 1e-3, CLOCK)

@@ -114,7 +114,9 @@ runs are recorded in the crossing runs document, and the layout is shown in
 ## Operation
 
 After power-up the host holds `rst_n` low until the supply and `iref` are
-settled, then releases it. The search takes 118 cycles of the 16 MHz clock
+settled, then releases it. The benches ramp the supply over 100 ns and release
+reset at 0.2 us, when the bias lines are within 1% of their final values at tt
+and ss_cold. The search takes 118 cycles of the 16 MHz clock
 (7.4 us) and raises `done`. `data_out` is not valid until `done` is high.
 
 The word is set once, at reset, and the ring's frequency at a fixed word follows
@@ -147,12 +149,13 @@ crossings of the specified ranges, outside CI.
 
 | bench | kind | what it runs | figures |
 |---|---|---|---|
-| receiver | deck, tt | whole receiver from power-up: reset, search with the logic in `d_cosim`, then a -50 dBm 1-0 pair through the match from 10 to 20 us | decoded, word |
-| calibration | deck | oscillator with its loads and the logic, from power-up to 9 us | settle_us, if_mhz |
-| reception | command | one run stepping the word for the per-word frequencies, the search by the logic model, then the whole receiver with that word from power-up, idle to 3 us, a -50 dBm '1' from 3 to 8 us and a '0' from 8 to 13 us | decoded, supply_ua, block currents, if_mhz, lo_ripple_mv |
+| receiver | deck, tt | whole receiver from power-up: reset released at 0.2 us, search with the logic in `d_cosim`, then a -50 dBm 1-0 pair through the match from 7.8 to 17.8 us | decoded, word, settle_us |
+| calibration | deck | whole top level from power-up with the logic in `d_cosim` and the RF input terminated through the match, reset released at 0.2 us, to 8.2 us (about 0.6 us after `done`) | settle_us, if_mhz, word, end_stop, supply_ua and block currents after `done` |
+| prescaler | deck | the prescaler alone on its own supply, driven through a kit inverter by a chirp from 200 MHz to 3 GHz in 200 ns | max_div_mhz |
+| reception | command | one run stepping the word for the per-word frequencies, the search by the logic model, an operating point of the chain with both LO gates held at vdd, then the whole receiver with that word from power-up, idle to 4.5 us, a -50 dBm '1' from 4.5 to 9.5 us and a '0' from 9.5 to 14.5 us | decoded, supply_ua, block currents, if_mhz, lo_ripple_mv, startup_ns, chain_settle_us, threshold_mv, threshold_static_mv, threshold_error_mv, step_mv |
 | reception_strong | command, tt | the same with a -30 dBm pair | decoded |
 | reception_weak | command, ss_hot and ss_cold | the same with a -55 dBm pair and the word whose IF lies nearest 50 MHz in the band, noise-free | decoded, if_mhz, step_mv, threshold_mv |
-| tuning | command | power-up runs of 300 ns at words 0 and 15, one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
+| tuning | command | power-up runs of 300 ns at words 0 and 15 (word 15 at the corners only, not for mismatch samples), one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
 | if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg |
 | logic | command, no corners | self-checking bench and reset test of the calibration logic in Icarus | failures, unknown_outputs |
 | drift | command, tt, `make drift` | word found at one temperature and supply, held at the others | LO frequency and IF per condition |
@@ -164,6 +167,28 @@ pair, integrated over the transient's time points. `if_mhz` is the distance
 between 408 MHz and the LO with the final word. `lo_ripple_mv` is the
 amplitude of the LO component at the detector input while idle, from a
 single-bin DFT over whole LO periods.
+
+`chain_settle_us` is the time from power-up after which det - ref, averaged
+over each clock period, stays within 1 mV of its mean over the last four clock
+periods before the pair. `threshold_mv` is that mean, and `step_mv` counts the
+rise of det - ref late in the '1' from it. The bench fails when det - ref still
+moves by more than 1 mV inside those four periods, so the idle is never shorter
+than the chain's settling. `threshold_static_mv` is ref - det at the operating
+point of the chain alone with both LO gates held at vdd, and
+`threshold_error_mv` is the magnitude of the difference between the two.
+
+The calibration bench reads the words on the pins from reset release to its
+end. Each trial word must follow from the one before it, and a trial passed
+when its bit is still set in the next word. `end_stop` is 1 when the four
+trials all failed (word 0) or all passed (word 15). The search never tries
+the word beyond either end, so the bench cannot tell an end stop from a
+target that lies just at it. The bench also fails when a bias line is more
+than 2% from its idle value at reset release (`bias_error_pct`). Block
+currents are averaged from 0.2 us after `done` to the end, with the
+prescaler stopped. `max_div_mhz` is the highest chirp frequency over the
+divided periods before the first that is not exactly 8 clock cycles, so a
+figure near 3000 MHz means that the prescaler divided to the end of the
+chirp.
 
 ## Use
 

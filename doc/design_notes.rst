@@ -491,6 +491,71 @@ the ``cpu_s`` of ``signoff sim signoff/gotif.toml receiver --corner tt`` and
 of copies of it with the method or the step changed. The budget is not met,
 and 1837 s is the best figure.
 
+The receiver now releases reset at 0.2 us and starts its pair at 7.8 us,
+about 0.24 us after ``done``, and stops at 17.9 us. The chain has been powered
+since t=0 and settles within about 3.3 us (reception at tt and ss_cold). At
+commit ce1ebab it decoded the pair with word 7 and took 2450 s of CPU at tt,
+more than the 1837 s above for a longer run, because up to thirteen
+simulations shared the machine's 8 cores at the time.
+
+Reception read the chain before it settled
+------------------------------------------
+
+The reception benches took the threshold as the mean of det - ref from 1 to
+3 us after power-up, while the chain was still settling with a time constant
+of about 0.6 us, so they printed 31 to 33 mV, and the '1' bit began at 3 us.
+Read over 0.25 us windows from the same kind of run at tt (reception, commit
+ce1ebab), det - ref was -7.3, -29.7, -38.9, -42.6, -44.1, -44.7 and -45.0 mV
+at 1, 1.5, 2, 2.5, 3, 3.5 and 4 us. The idle now lasts 4.5 us, and the
+threshold is read over the last four clock periods before the pair. The
+bench also measures when the chain settles and an operating point of the
+chain with both LO gates held at vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settled after
+     - threshold at the end of the idle
+     - static threshold
+     - step
+   * - tt, -50 dBm, word 7
+     - 3.102 us
+     - 45.09 mV
+     - 45.77 mV
+     - 180.38 mV
+   * - ss_cold, -50 dBm, word 1
+     - 3.281 us
+     - 46.51 mV
+     - 46.96 mV
+     - 149.27 mV
+   * - ss_hot, -55 dBm, word 1 (reception_weak)
+     - 3.227 us
+     - 45.88 mV
+     - 46.18 mV
+     - 151.66 mV
+
+The operating point needs gmin stepping to converge at tt.
+
+Calibration on the whole top level
+----------------------------------
+
+The calibration bench held the oscillator, the mixer, the prescaler and a
+prescaler test copy under a chirp, so no run outside tt had the whole circuit
+with its logic acting. It now holds the whole top level with the block supplies
+metered, releases reset at 0.2 us and stops at 8.2 us, about 0.6 us after
+``done``. The chirp test moved to a prescaler bench of 270 ns. The bias lines
+were within 0.53% (tt), 0.94% (ss_cold), 0.70% (ss_hot) and 0.40% (ff_hot) of
+their idle values at the release,
+and the search ended on the same words as before (7 and 1) with the settling
+time at 7.351 us, 12 ns shorter because the release now falls at another
+phase of the clock. With the IF amplifier, detector and comparator added and
+8.2 us in place of 9 us, it took 1142 s of CPU at tt and 993 s at ss_cold
+(commit ce1ebab), against 839 and 881 s before, and 1008 s at ss_hot and
+1348 s at ff_hot, with other simulations sharing the machine's cores. The
+words were 0 at ss_hot, with every trial failed (``end_stop`` 1), and 14 at
+ff_hot, as before.
+
 Ring spread over process and temperature
 ----------------------------------------
 

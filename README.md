@@ -38,6 +38,7 @@ oscillator's schematic (see the pending list). Runs:
 - (g) `.ci/run` on a clean clone of commit f47faf1: SIGNOFF OPEN for the receiver, with only the model, agreement and flow rows failing, and SIGNOFF PASS for the drawn oscillator, in 5176 s of wall time.
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
 - (i) `signoff sim signoff/gotif.toml if_response --corner X --samples 0` at the five corners, with the detector's low-pass and the IF amplifier's C15 of commit 150b45b.
+- (j) `signoff sim signoff/gotif.toml BENCH --corner X` at commit ce1ebab, with the benches of that commit: `calibration` at tt, ss_cold, ss_hot and ff_hot, `prescaler` at the five corners, `reception` at tt, ss_cold and ff_hot, `reception_weak` at ss_hot, `tuning --corner ss_cold --samples 2` and `receiver` at tt.
 
 The whole `signoff run` of every configuration is made by `.ci/run`; its
 figures are the sign-off, and `signoff/pending` holds every row and budget
@@ -46,12 +47,19 @@ that is not met, with its best figure.
 | figure | limit | corner | value | run |
 |---|---|---|---|---|
 | decode with the calibrated word (`decode`) | 1 | five corners | 1 at each | g |
-| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 137.8 and 128.2 mV, threshold 32.0 and 31.1 mV, IF 41.5 and 36.3 MHz) | g |
+| decode with the chain settled (`decode`) | 1 | tt, ss_cold | 1 and 1 (step 180.4 and 149.3 mV) | j |
+| threshold at the end of the idle against the static one (`threshold_settled`) | at most 1 mV | tt, ss_cold | 0.68 and 0.44 mV (45.09 against 45.77 mV, 46.51 against 46.96 mV), settled after 3.10 and 3.28 us | j |
+| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 137.8 and 128.2 mV, threshold 32.0 and 31.1 mV read before the chain had settled, IF 41.5 and 36.3 MHz) | g |
+| decode at -55 dBm with the chain settled (`decode_weak`) | 1 | ss_hot | 1 (step 151.7 mV, threshold 45.88 mV against 46.18 mV static, settled after 3.23 us, IF 41.53 MHz) | j |
 | decode from reset (`decode_typical`) | 1 | tt | 1 (word 7) | g |
-| supply current | at most 350 uA | tt | 258.6 uA | g |
+| decode from reset, pair from 7.8 us (`decode_typical`) | 1 | tt | 1 (word 7, settling 7.351 us, IF 31.58 MHz) | j |
+| supply current | at most 350 uA | tt | 258.6 uA | g, j |
 | IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds | g |
 | IF after calibration | 10 to 50 MHz | five corners | 31.6 (tt), 36.9 (ss_cold), 25.9 (ss_hot), 32.0 (ff_cold), 36.4 (ff_hot) MHz | g |
+| IF after calibration, whole top level | 10 to 50 MHz | tt, ss_cold, ss_hot, ff_hot | 31.60, 36.97, 25.97 and 36.40 MHz | j |
 | search settling | at most 10 us | five corners | 7.363 us | g |
+| search settling, reset released at 0.2 us | at most 10 us | tt, ss_cold, ss_hot, ff_hot | 7.351 us (7.350 at ff_hot) | j |
+| prescaler division (`prescaler_division`) | at least 700 MHz | five corners | 2003 (ss_cold), 2112 (ss_hot), and the top of the chirp at tt, ff_cold and ff_hot (2950, 2948, 2948) MHz | j |
 | tuning monotonic | 1 | five corners | 1 at each | g |
 | largest step | at most 30 MHz | five corners | 16.0 (ss_cold) to 17.0 (ff_cold) MHz | g |
 | oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns | g |
@@ -65,11 +73,11 @@ Frequencies of the ring at words 0 and 15, and where the search ends:
 
 | corner | f(0) | f(15) | word, model search | word, calibration | end stop | run |
 |---|---|---|---|---|---|---|
-| tt | 471.8 MHz | 311.5 MHz | 7 | 7 | none | g |
-| ss_cold | 387.7 MHz | 241.5 MHz | 1 | 1 | none | g |
-| ss_hot | 382.5 MHz | 240.6 MHz | 0 | 0 | word 0, every trial failed | g |
+| tt | 471.8 MHz | 311.5 MHz | 7 | 7 | none | g; word and `end_stop` 0 also j |
+| ss_cold | 387.7 MHz | 241.5 MHz | 1 | 1 | none | g; word and `end_stop` 0 also j, f(0) and f(15) also j (tuning) |
+| ss_hot | 382.5 MHz | 240.6 MHz | 0 | 0 | word 0, every trial failed | g; word and `end_stop` 1 also j |
 | ff_cold | 535.9 MHz | 368.8 MHz | 14 | 14 | none | g |
-| ff_hot | 529.3 MHz | 364.6 MHz | 14 | 14 | none | g |
+| ff_hot | 529.3 MHz | 364.6 MHz | 14 | 14 | none | g; word and `end_stop` 0 also j |
 | tt, drawn and extracted | 338.3 MHz | 258.8 MHz | | | | c |
 | ss_cold, drawn and extracted | 268.8 MHz | 198.4 MHz | | | | c |
 | ff_hot, drawn and extracted | 390.0 MHz | 305.7 MHz | | | | c |
@@ -81,33 +89,48 @@ on the same word at every corner. Before the bank units became 1.15 um
 (commit 5a98255) the calibration ended on word 15 at the ff corners (run a).
 
 The prescaler draws 5.6 to 9.6 uA while the search runs and under 20 nA
-after `done`, and its first stage toggles up to 1815 to 2066 MHz, against a
-fastest LO of 535.8 MHz (a). Block currents in reception at ss_hot (a) are
-bias 5.5 uA, mixer 50.1 uA, oscillator 66.2 uA, IF amplifier 88.3 uA,
-envelope detector 8.5 uA and comparator 5.4 uA. At ff_hot the whole receiver
-draws 356.9 uA (a), over the 350 uA that the specification sets at tt.
+after `done` (a). In j it drew 7.44, 5.60, 5.57 and 9.60 uA during the search
+and -4.7, -1.6, 2.4 and 14.3 nA after it at tt, ss_cold, ss_hot and ff_hot.
+On its own it divides a chirp by 8 up to 2003 MHz at ss_cold and 2112 MHz at
+ss_hot, and to the chirp's top at tt and the ff corners (j), against a fastest
+LO of 535.9 MHz.
+Block currents in reception at ss_hot (a) are bias 5.5 uA, mixer 50.1 uA,
+oscillator 66.2 uA, IF amplifier 88.3 uA, envelope detector 8.5 uA and
+comparator 5.4 uA. After `done` in calibration at tt (j) the whole receiver
+draws 258.6 uA: bias 5.37 uA, mixer 54.06 uA, oscillator 92.26 uA, IF
+amplifier 88.10 uA, envelope detector 8.10 uA and comparator 5.57 uA. At
+ff_hot the whole receiver draws 356.9 uA (a) and 357.4 uA after `done` in
+calibration (j), over the 350 uA that the specification sets at tt.
 
-CPU time of one run of each bench, in seconds, with up to ten simulations
-sharing the 8 cores:
+CPU time of one run of each bench, in seconds. Figures of run j come first.
+An older figure, with its run, is that bench's CPU before the present
+benches (for calibration, reception and receiver, a shorter or smaller run),
+and a cell that holds only an older figure was not run at j. Run j shared
+the machine's 8 cores with up to thirteen simulations.
 
-| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
-|---|---|---|---|---|---|---|
-| receiver | 1837 | | | | | f |
-| reception | | 1460 | 1415 | 1818 | 1703 | a |
-| reception_weak | | 1067 | 1034 | | | d |
-| calibration | 839 | 881 | 853 | 1204 | 1124 | a (tt: f) |
-| tuning | 90 | 78 | 75 | 108 | 100 | a, b |
-| drift | 451 | | | | | h |
-| logic | 1 | | | | | |
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| receiver | 2450 (older 1837, f) | | | | |
+| reception | 1817 | 1641 (older 1460, a) | (older 1415, a) | (older 1818, a) | @RECFF@ (older 1703, a) |
+| reception_weak | | (older 1067, d) | 1732 (older 1034, d) | | |
+| calibration | 1142 (older 839, f) | 993 (older 881, a) | 1008 (older 853, a) | (older 1204, a) | 1348 (older 1124, a) |
+| prescaler | 17 | 16 | 15 | 16 | 16 |
+| tuning | (older 90, b) | 85, mismatch samples 65 and 72 (older 78, a) | (older 75, a) | (older 108, a) | (older 100, a) |
+| drift | (older 451, h) | | | | |
+| logic | (older 1) | | | | |
 
-Inside `.ci/run` (g), with up to eight simulations sharing the cores, the
-receiver took 2903 s at tt, reception 1674 to 2088 s, reception_strong
-1906 s, reception_weak 1624 and 1734 s, calibration 1004 to 1452 s and tuning
-at most 122 s. Each bench's time-out (`minutes`) is about 2.5 times the
-largest of these, so that a machine twice as slow still finishes: receiver
-121, reception 87, reception_strong 80, reception_weak 73, calibration 61 and
-drift 20 minutes, and the default 30 minutes for tuning and if_response.
-Blank cells were not run with the present circuits outside CI. The crossing
+Inside `.ci/run` (g), with up to eight simulations sharing the cores and the
+older benches, the receiver took 2903 s at tt, reception 1674 to 2088 s,
+reception_strong 1906 s, reception_weak 1624 and 1734 s, calibration 1004
+to 1452 s and tuning at most 122 s. Each bench's time-out (`minutes`) is about
+2.5 times the largest CPU of run j where the bench was run there, so that a
+machine twice as slow still finishes: receiver 103, reception @RECMIN@, reception_weak 73,
+calibration 57, tuning 5 (from the older 108 s at ff_cold, above the
+85 s of j) and prescaler 1 minute. The others keep the time-outs set from
+run g: reception_strong 80 and drift
+20 minutes, and the default 30 minutes for if_response.
+
+The crossing
 runs are recorded in the crossing runs document, and the layout is shown in
 `doc/plots/oscillator_layout.png`.
 

@@ -529,6 +529,11 @@ chain with both LO gates held at vdd:
      - 46.51 mV
      - 46.96 mV
      - 149.27 mV
+   * - ff_hot, -50 dBm, word 14
+     - 2.898 us
+     - 43.58 mV
+     - 43.98 mV
+     - 196.94 mV
    * - ss_hot, -55 dBm, word 1 (reception_weak)
      - 3.227 us
      - 45.88 mV

@@ -47,8 +47,8 @@ that is not met, with its best figure.
 | figure | limit | corner | value | run |
 |---|---|---|---|---|
 | decode with the calibrated word (`decode`) | 1 | five corners | 1 at each | g |
-| decode with the chain settled (`decode`) | 1 | tt, ss_cold | 1 and 1 (step 180.4 and 149.3 mV) | j |
-| threshold at the end of the idle against the static one (`threshold_settled`) | at most 1 mV | tt, ss_cold | 0.68 and 0.44 mV (45.09 against 45.77 mV, 46.51 against 46.96 mV), settled after 3.10 and 3.28 us | j |
+| decode with the chain settled (`decode`) | 1 | tt, ss_cold, ff_hot | 1 at each (step 180.4, 149.3 and 196.9 mV) | j |
+| threshold at the end of the idle against the static one (`threshold_settled`) | at most 1 mV | tt, ss_cold, ff_hot | 0.68, 0.44 and 0.40 mV (45.09 against 45.77 mV, 46.51 against 46.96 mV, 43.58 against 43.98 mV), settled after 3.10, 3.28 and 2.90 us | j |
 | decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 137.8 and 128.2 mV, threshold 32.0 and 31.1 mV read before the chain had settled, IF 41.5 and 36.3 MHz) | g |
 | decode at -55 dBm with the chain settled (`decode_weak`) | 1 | ss_hot | 1 (step 151.7 mV, threshold 45.88 mV against 46.18 mV static, settled after 3.23 us, IF 41.53 MHz) | j |
 | decode from reset (`decode_typical`) | 1 | tt | 1 (word 7) | g |
@@ -111,7 +111,7 @@ the machine's 8 cores with up to thirteen simulations.
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | receiver | 2450 (older 1837, f) | | | | |
-| reception | 1817 | 1641 (older 1460, a) | (older 1415, a) | (older 1818, a) | @RECFF@ (older 1703, a) |
+| reception | 1817 | 1641 (older 1460, a) | (older 1415, a) | (older 1818, a) | 2055 (older 1703, a) |
 | reception_weak | | (older 1067, d) | 1732 (older 1034, d) | | |
 | calibration | 1142 (older 839, f) | 993 (older 881, a) | 1008 (older 853, a) | (older 1204, a) | 1348 (older 1124, a) |
 | prescaler | 17 | 16 | 15 | 16 | 16 |
@@ -124,7 +124,7 @@ older benches, the receiver took 2903 s at tt, reception 1674 to 2088 s,
 reception_strong 1906 s, reception_weak 1624 and 1734 s, calibration 1004
 to 1452 s and tuning at most 122 s. Each bench's time-out (`minutes`) is about
 2.5 times the largest CPU of run j where the bench was run there, so that a
-machine twice as slow still finishes: receiver 103, reception @RECMIN@, reception_weak 73,
+machine twice as slow still finishes: receiver 103, reception 86, reception_weak 73,
 calibration 57, tuning 5 (from the older 108 s at ff_cold, above the
 85 s of j) and prescaler 1 minute. The others keep the time-outs set from
 run g: reception_strong 80 and drift

@@ -122,13 +122,13 @@ the machine's 8 cores with up to thirteen simulations.
 Inside `.ci/run` (g), with up to eight simulations sharing the cores and the
 older benches, the receiver took 2903 s at tt, reception 1674 to 2088 s,
 reception_strong 1906 s, reception_weak 1624 and 1734 s, calibration 1004
-to 1452 s and tuning at most 122 s. Each bench's time-out (`minutes`) is about
-2.5 times the largest CPU of run j where the bench was run there, so that a
-machine twice as slow still finishes: receiver 103, reception 86, reception_weak 73,
-calibration 57, tuning 5 (from the older 108 s at ff_cold, above the
-85 s of j) and prescaler 1 minute. The others keep the time-outs set from
-run g: reception_strong 80 and drift
-20 minutes, and the default 30 minutes for if_response.
+to 1452 s and tuning at most 122 s. Each bench's time-out (`minutes`) is
+about 2.5 times the largest CPU of run j where the bench was run there, so
+that a machine twice as slow still finishes: receiver 103, reception 86,
+reception_weak 73, calibration 57, tuning 5 (from the older 108 s at ff_cold,
+above the 85 s of j) and prescaler 1 minute. The others keep the time-outs
+set from run g: reception_strong 80 and drift 20 minutes, and the default
+30 minutes for if_response.
 
 The crossing
 runs are recorded in the crossing runs document, and the layout is shown in

@@ -404,10 +404,16 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        waveform test that asserts nothing, a pending row citing the first
        ring's CPU, the README's pair times of an older deck.
      - minor
-     - The threshold and the detector pair are mended (R5.1). The
-       pending row and the README's pair times follow the present benches.
-     - Read in the design notes, the README and the pending list of this
-       commit. @R58@
+     - The threshold and the detector pair are mended (R5.1). The window
+       check of the waveform code returns its sample count and its test
+       asserts it. The pending list and the README's pair times follow the
+       present benches. The PMOS gate capacitors of the low-pass are not
+       changed: the corner stays between 250 and 350 kHz at the corners and
+       crossings, but how it moves with the detector's level was not run.
+       The tail fingers of the oscillator's sense amplifier are left for the
+       redesign of the ring and its replica loop.
+     - pytest in every CI for the waveform test. The rest was read in the
+       design notes, the README and the pending list of this commit.
    * - R5.9
      - The reception benches read the threshold while the chain still
        settled from power-up (31 to 33 mV printed where the settled figure is

@@ -103,7 +103,7 @@ xmatch 0 rf_in 0 rf_match
 * the ring runs, so the chain sits at the operating point the settled threshold is read at.
 xbias iref vbn vbp vdd 0 bias
 xmix rf_in vdd vdd if_p if_n vbn vbp vdd 0 mixer
-xif if_p if_n out_p out_n out_p out_n vbn vbp vdd 0 if_amplifier
+xif if_p if_n out_p out_n out_p out_n vbn vbp 0 vdd 0 if_amplifier
 xdet out_p out_n det ref vbn vbp vdd 0 envelope_detector
 xcmp det ref clk data_out vbn vbp vdd 0 comparator
 

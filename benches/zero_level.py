@@ -63,7 +63,7 @@ vlo_p lo_p_drive 0 dc {{vdd}} ac 0.5
 rlo_n lo_n_drive lo_n 5k
 vlo_n lo_n_drive 0 dc {{vdd}} ac -0.5
 xmix rf_in lo_p lo_n if_p if_n vbn vbp vdd 0 mixer
-xif if_p if_n out_p out_n out_p out_n vbn vbp vdd 0 if_amplifier
+xif if_p if_n out_p out_n out_p out_n vbn vbp 0 vdd 0 if_amplifier
 xdet out_p out_n det ref vbn vbp vdd 0 envelope_detector
 vclock clock_source 0 pulse(0 {{vdd}} 50n 1n 1n 30.25n 62.5n)
 rclock clock_source clk 50

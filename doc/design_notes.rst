@@ -1133,24 +1133,26 @@ The '0' level with the widened offset loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The mixer and detector above were merged with the widened offset loop of the
-IF amplifier (commit 9ac185e). ``make zero_level ZERO_LEVEL_JOBS=2`` on those
-circuits gave, in mV and as an estimate:
+IF amplifier and its acquisition mode. ``make zero_level ZERO_LEVEL_JOBS=2``
+at commit be46769 gave, in mV and as an estimate:
 
 ===========================  ======  =======  ======  =======  ======
 term                         tt      ss_cold  ss_hot  ff_cold  ff_hot
 ===========================  ======  =======  ======  =======  ======
-IF output noise, rms         83.2    102.6    69.1    87.4     62.9
-noise-only shift             12.6    19.4     7.7     14.6     6.1
-sigma after the low-pass     1.40    2.00     0.92    1.58     0.75
+IF output noise, rms         83.2    102.6    69.1    87.4     63.0
+noise-only shift             12.6    19.4     7.7     14.6     6.2
+sigma after the low-pass     1.40    2.00     0.92    1.58     0.76
 detector 3-sigma offset      4.90    4.87     4.84    4.94     4.91
-comparator 3-sigma offset    6.38    6.12     6.85    6.11     6.27
-offsets combined             8.04    7.82     8.39    7.86     7.96
+comparator 3-sigma offset    6.10    6.12     6.94    6.11     6.23
+offsets combined             7.82    7.82     8.47    7.86     7.93
 threshold ΔV                 48.0    52.1     47.1    47.0     42.1
-margin                       20.1    15.7     25.2    16.7     22.7
+margin                       20.3    15.7     25.1    16.7     22.7
 ===========================  ======  =======  ======  =======  ======
 
 The comparator's offsets are read from a ramp of ±20 mV over 80 strobes, so
-they come in steps of 0.5 mV. ``signoff sim signoff/gotif.toml if_response
+they come in steps of 0.5 mV. The devices added to the IF amplifier shift the
+mismatch draws of the cells netlisted after it, so the comparator's figures
+differ from those of the same seeds on commit 9ac185e. ``signoff sim signoff/gotif.toml if_response
 --corner X`` on the same circuits, with 10 mismatch samples at each corner,
 gave IF gains of 48.0 (ff_hot) to 53.7 dB (ss_cold) over every sample,
 thresholds of 40.2 (ff_hot) to 54.5 mV, phase margins of 73.4 to 90.5 degrees

@@ -319,7 +319,7 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        changed (design notes, '0' level budget).
      - ``make zero_level`` estimates each term at the five corners (static
        ``.noise`` with one switch on, folded by hand, so an estimate). Run
-       at commit 9ac185e: margins of 15.7 (ss_cold) to 25.2 mV (ss_hot)
+       at commit be46769: margins of 15.7 (ss_cold) to 25.1 mV (ss_hot)
        over the budget. The project row ``threshold_mismatch``
        holds the threshold of each of 10 samples at ss_cold and ss_hot
        against the budget's bar (run in every ``signoff run``). The rows

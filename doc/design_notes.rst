@@ -838,6 +838,41 @@ chain with both LO gates held at vdd:
 
 The operating point needs gmin stepping to converge at tt.
 
+These runs used the mixer, IF amplifier and detector of commit ce1ebab. With
+the mixer, detector and offset loop of commit be46769 the same benches gave
+(``signoff sim signoff/gotif.toml BENCH --corner X``, one run each):
+
+=====================================  ========  ==============  ======  ======
+bench and corner                       settled   idle against    error   step
+                                       after     static
+=====================================  ========  ==============  ======  ======
+reception, tt, word 7                  3.063 us  46.77/48.03 mV  1.26    173.9
+reception_strong, tt, word 7           3.063 us  46.77/48.03 mV  1.26    174.5
+reception_weak, ss_cold, word 1        3.168 us  51.37/52.11 mV  0.74    141.0
+reception_weak, ss_hot, word 1         3.191 us  46.82/47.11 mV  0.29    156.1
+=====================================  ========  ==============  ======  ======
+
+Errors and steps are in mV. At tt the threshold with the ring running stays
+1.26 mV under the static one, over the 1 mV of ``threshold_settled``. It is
+not a slow tail of the power-up. The chain alone (bias, mixer with both LO
+gates at vdd, IF amplifier, detector and comparator, tt) run from the same
+supply ramp for 12 us outside CI read 47.93 mV at 4.5 us and 48.03 mV from
+6 us, with the clock running or held low alike. In the receiver at 4.5 us,
+ref sat at the same 567.0 mV while det sat 1.1 mV higher (520.2 against
+519.1 mV), so the LO that reaches the detector's inputs is rectified by the
+pair and not by the replica, whose input is the low-passed common mode.
+The differential LO at the detector input is only 5.0 mV (``lo_ripple_mv``),
+which the pair's curvature turns into well under 0.1 mV, so the common-mode
+LO at the IF output is the likely carrier. The fix that follows from this is
+to feed the replica the inputs' common mode at high frequency too (the
+low-pass capacitor split into one capacitor from each input to the replica's
+node in place of one to ground), so that both sides rectify the same
+common-mode LO. It has not been tried. The shift lowers the '0' level's
+threshold, and it is a term of the '0' level budget that the estimate of
+``make zero_level`` does not hold; at tt its 1.26 mV is inside that
+estimate's 20.3 mV of margin. ``threshold_settled`` stays in the pending
+list.
+
 Calibration on the whole top level
 ----------------------------------
 

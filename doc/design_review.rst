@@ -424,4 +424,8 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        clock periods of the idle and compares it with the static threshold
        from an operating point of the chain with both LO gates at vdd.
      - Project row ``threshold_settled`` (at most 1 mV) on ``reception`` at
-       the five corners. @R59@
+       the five corners. Run at commit be46769 at tt (1.26 mV, missed, since
+       the running LO raises det by 1.1 mV over the static point; design
+       notes, reception read the chain before it settled), and on
+       ``reception_weak`` at ss_cold and ss_hot (0.74 and 0.29 mV). The row
+       is in the pending list.

@@ -870,8 +870,11 @@ node in place of one to ground), so that both sides rectify the same
 common-mode LO. It has not been tried. The shift lowers the '0' level's
 threshold, and it is a term of the '0' level budget that the estimate of
 ``make zero_level`` does not hold; at tt its 1.26 mV is inside that
-estimate's 20.3 mV of margin. ``threshold_settled`` stays in the pending
-list.
+estimate's 20.3 mV of margin. In ``.ci/run`` on commit 85bade9 the error
+was 1.26, 0.74, 0.29, 1.64 and 0.44 mV at tt, ss_cold, ss_hot, ff_cold and
+ff_hot, with 5.0, 1.9, 1.6, 12.4 and 11.6 mV of differential LO at the
+detector input, so the differential LO alone does not order the corners.
+``threshold_settled`` stays in the pending list.
 
 Calibration on the whole top level
 ----------------------------------

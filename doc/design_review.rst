@@ -424,8 +424,8 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        clock periods of the idle and compares it with the static threshold
        from an operating point of the chain with both LO gates at vdd.
      - Project row ``threshold_settled`` (at most 1 mV) on ``reception`` at
-       the five corners. Run at commit be46769 at tt (1.26 mV, missed, since
-       the running LO raises det by 1.1 mV over the static point; design
-       notes, reception read the chain before it settled), and on
-       ``reception_weak`` at ss_cold and ss_hot (0.74 and 0.29 mV). The row
-       is in the pending list.
+       the five corners. Run in ``.ci/run`` on commit 85bade9: 1.26 mV at tt
+       and 1.64 mV at ff_cold, missed, and 0.74, 0.29 and 0.44 mV at
+       ss_cold, ss_hot and ff_hot. The running LO raises det by 1.1 mV over
+       the static point at tt (design notes, reception read the chain before
+       it settled). The row is in the pending list.

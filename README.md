@@ -27,111 +27,86 @@ The receiver's rows are judged on the schematics with estimated wire loads.
 The oscillator is also drawn, and its own configuration checks the drawn cell
 (DRC, LVS, extraction and `oscillator_monotonic`), but the extracted ring runs
 far below its schematic, so the receiver's benches still simulate the
-oscillator's schematic (see the pending list). Runs:
+oscillator's schematic (see the pending list). The sensitivity and the '0'
+level come from an estimate until the noise and error model is built. Runs:
 
-- (a) `make crossings` on the circuits of commit df11f58 (the base runs started from 4b8fd71, whose circuits are the same): base runs of `tuning`, `if_response`, `calibration` and `reception` at ss_cold, ss_hot, ff_cold and ff_hot, and the crossings.
-- (b) `signoff sim signoff/gotif.toml tuning --corner tt` at commit 4b8fd71.
+- (a) `make crossings` on the circuits of commit df11f58: base runs and the crossings (crossing runs document).
 - (c) `signoff run signoff/oscillator.toml` at commit d317e0d (drawn and extracted oscillator).
-- (d) `signoff sim signoff/gotif.toml reception_weak` at ss_hot and ss_cold, commit b6c26b1 (first ring, and the signal path before the trims of run i).
-- (e) `signoff sim signoff/gotif.toml if_response` at the five corners and `reception` at tt, signal path of commit 647a2e8 with the first ring.
-- (f) `signoff sim signoff/gotif.toml receiver --corner tt` and `calibration` at commit b62df20 (first ring).
-- (g) `.ci/run` on a clean clone of commit f47faf1: SIGNOFF OPEN for the receiver, with only the model, agreement and flow rows failing, and SIGNOFF PASS for the drawn oscillator, in 5176 s of wall time.
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
-- (i) `signoff sim signoff/gotif.toml if_response --corner X --samples 0` at the five corners, with the detector's low-pass and the IF amplifier's C15 of commit 150b45b.
-- (j) `signoff sim signoff/gotif.toml BENCH --corner X` at commit ce1ebab, with the benches of that commit: `calibration` at tt, ss_cold, ss_hot and ff_hot, `prescaler` at the five corners, `reception` at tt, ss_cold and ff_hot, `reception_weak` at ss_hot, `tuning --corner ss_cold --samples 2` and `receiver` at tt.
+- (k) `.ci/run` on a clean clone of commit 85bade9 with an empty HOME: @CIVERDICT@, in @CIWALL@ s of wall time.
+- (m) `make zero_level ZERO_LEVEL_JOBS=2` at commit be46769 (estimate, five corners).
+- (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
 
-The whole `signoff run` of every configuration is made by `.ci/run`; its
-figures are the sign-off, and `signoff/pending` holds every row and budget
-that is not met, with its best figure.
+`signoff/pending` holds every row and budget that is not met, with its best
+figure.
 
 | figure | limit | corner | value | run |
 |---|---|---|---|---|
-| decode with the calibrated word (`decode`) | 1 | five corners | 1 at each | g |
-| decode with the chain settled (`decode`) | 1 | tt, ss_cold, ff_hot | 1 at each (step 180.4, 149.3 and 196.9 mV) | j |
-| threshold at the end of the idle against the static one (`threshold_settled`) | at most 1 mV | tt, ss_cold, ff_hot | 0.68, 0.44 and 0.40 mV (45.09 against 45.77 mV, 46.51 against 46.96 mV, 43.58 against 43.98 mV), settled after 3.10, 3.28 and 2.90 us | j |
-| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 137.8 and 128.2 mV, threshold 32.0 and 31.1 mV read before the chain had settled, IF 41.5 and 36.3 MHz) | g |
-| decode at -55 dBm with the chain settled (`decode_weak`) | 1 | ss_hot | 1 (step 151.7 mV, threshold 45.88 mV against 46.18 mV static, settled after 3.23 us, IF 41.53 MHz) | j |
-| decode from reset (`decode_typical`) | 1 | tt | 1 (word 7) | g |
-| decode from reset, pair from 7.8 us (`decode_typical`) | 1 | tt | 1 (word 7, settling 7.351 us, IF 31.58 MHz) | j |
-| supply current | at most 350 uA | tt | 258.6 uA | g, j |
-| IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds | g |
-| IF after calibration | 10 to 50 MHz | five corners | 31.6 (tt), 36.9 (ss_cold), 25.9 (ss_hot), 32.0 (ff_cold), 36.4 (ff_hot) MHz | g |
-| IF after calibration, whole top level | 10 to 50 MHz | tt, ss_cold, ss_hot, ff_hot | 31.60, 36.97, 25.97 and 36.40 MHz | j |
-| search settling | at most 10 us | five corners | 7.363 us | g |
-| search settling, reset released at 0.2 us | at most 10 us | tt, ss_cold, ss_hot, ff_hot | 7.351 us (7.350 at ff_hot) | j |
-| prescaler division (`prescaler_division`) | at least 700 MHz | five corners | 2003 (ss_cold), 2112 (ss_hot), and the top of the chirp at tt, ff_cold and ff_hot (2950, 2948, 2948) MHz | j |
-| tuning monotonic | 1 | five corners | 1 at each | g |
-| largest step | at most 30 MHz | five corners | 16.0 (ss_cold) to 17.0 (ff_cold) MHz | g |
-| oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns | g |
-| IF gain 10 to 50 MHz | at least 45 dB | five corners | 48.3 (ff_hot) to 53.5 (ss_cold) dB | i |
-| offset loop phase margin | at least 45 deg | five corners | 91.2 to 92.9 deg | i |
-| drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c |
-| DRC, LVS of the drawn oscillator | clean, match | | no violation, match | c |
-| model sensitivity, agreement, flow | | | not built yet | pending |
+| decode with the calibrated word (`decode`) | 1 | five corners | 1 at each, step 143.4 (ss_cold) to 194.2 mV (ff_hot) | k |
+| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | @WEAK@ | k |
+| decode at -30 dBm (`decode_strong`) | 1 | tt | @STRONG@ | k |
+| decode from reset (`decode_typical`) | 1 | tt | 1 (word 7) | k |
+| supply current | at most 350 uA | tt | 265.0 uA | k |
+| IF after calibration | 10 to 50 MHz | five corners | 31.6 (tt), 37.0 (ss_cold), 41.9 (ss_hot), 32.0 (ff_cold), 36.4 (ff_hot) MHz | k |
+| search settling | at most 10 us | five corners | 7.350 to 7.351 us | k |
+| IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds | k |
+| tuning monotonic | 1 | five corners and 40 seeds | 1 at each | k |
+| largest step | at most 30 MHz | five corners | 15.9 (ss_cold) to 18.3 (ff_hot) MHz | k |
+| oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns; 86 to 122 ns at the loaded word in reception | k |
+| IF gain 10 to 50 MHz | at least 45 dB | five corners | 48.5 (ff_hot) to 53.3 (ss_cold) dB | k |
+| IF gain under mismatch (`if_gain_mismatch`) | at least 45 dB | ss_cold, ss_hot, 10 samples | 52.4 to 53.7 and 48.1 to 49.7 dB | k |
+| offset loop phase margin | at least 45 deg | five corners | 84.1 to 86.9 deg (acquisition mode 53.7 to 67.8 deg) | k |
+| offset loop residual at the IF input (`offset_loop_residual`) | at most 0.04 mV | ss_cold, ss_hot, 10 samples | at most 0.026 mV | k |
+| offset loop range in use (`offset_loop_range_use`) | at most 0.8 | ss_cold, ss_hot, 10 samples | at most 0.39 | k |
+| threshold under mismatch (`threshold_mismatch`) | at least 35 mV | ss_cold, ss_hot, 10 samples | 47.4 mV lowest | k |
+| threshold at the end of the idle against the static one (`threshold_settled`) | at most 1 mV | five corners | 1.26 (tt), 0.74, 0.29, 1.64 (ff_cold), 0.44 mV; missed at tt and ff_cold, pending | k |
+| '0' level margin over its budget | at least 0 | five corners | 20.3 (tt), 15.7 (ss_cold), 25.1 (ss_hot), 16.7 (ff_cold), 22.7 (ff_hot) mV, estimate | m |
+| prescaler division (`prescaler_division`) | at least 700 MHz | five corners | 2003 (ss_cold), 2112 (ss_hot), and the top of the chirp (2948 to 2950 MHz) at tt, ff_cold and ff_hot | k |
+| drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c, k |
+| DRC, LVS of the drawn oscillator | clean, match | | no violation, match | c, k |
+| model sensitivity, agreement, flow, replica loop | | | not built yet | pending |
 
-Frequencies of the ring at words 0 and 15, and where the search ends:
+Frequencies of the ring at words 0 and 15, and where the search ends (k):
 
-| corner | f(0) | f(15) | word, model search | word, calibration | end stop | run |
-|---|---|---|---|---|---|---|
-| tt | 471.8 MHz | 311.5 MHz | 7 | 7 | none | g; word and `end_stop` 0 also j |
-| ss_cold | 387.7 MHz | 241.5 MHz | 1 | 1 | none | g; word and `end_stop` 0 also j, f(0) and f(15) also j (tuning) |
-| ss_hot | 382.5 MHz | 240.6 MHz | 0 | 0 | word 0, every trial failed | g; word and `end_stop` 1 also j |
-| ff_cold | 535.9 MHz | 368.8 MHz | 14 | 14 | none | g |
-| ff_hot | 529.3 MHz | 364.6 MHz | 14 | 14 | none | g; word and `end_stop` 0 also j |
-| tt, drawn and extracted | 338.3 MHz | 258.8 MHz | | | | c |
-| ss_cold, drawn and extracted | 268.8 MHz | 198.4 MHz | | | | c |
-| ff_hot, drawn and extracted | 390.0 MHz | 305.7 MHz | | | | c |
+| corner | f(0) | f(15) | word, model search | word, calibration | end stop |
+|---|---|---|---|---|---|
+| tt | 471.7 MHz | 311.5 MHz | 7 | 7 | none |
+| ss_cold | 387.7 MHz | 241.5 MHz | 1 | 1 | none |
+| ss_hot | 382.5 MHz | 240.6 MHz | 0 | 1 | model: word 0, every trial failed |
+| ff_cold | 535.8 MHz | 368.8 MHz | 14 | 14 | none |
+| ff_hot | 530.1 MHz | 364.6 MHz | 14 | 14 | none |
+| tt, drawn and extracted (c) | 338.3 MHz | 258.8 MHz | | | |
+| ss_cold, drawn and extracted (c) | 268.8 MHz | 198.4 MHz | | | |
+| ff_hot, drawn and extracted (c) | 390.0 MHz | 305.7 MHz | | | |
 
-At the end stop of ss_hot the IF is still in band (25.9 MHz), since the
-frequency plan puts f(0) above 358 MHz at the slowest corner and f(15) below
-398 MHz at the fastest. The model search and the transistor calibration end
-on the same word at every corner. Before the bank units became 1.15 um
-(commit 5a98255) the calibration ended on word 15 at the ff corners (run a).
+At ss_hot word 1 lies at the edge of the search's window: the model search
+on the stepped frequencies rejects it and the transistor calibration keeps
+it, so the IF is 25.5 MHz in `reception` and 41.9 MHz in `calibration`, both
+in band.
 
-The prescaler draws 5.6 to 9.6 uA while the search runs and under 20 nA
-after `done` (a). In j it drew 7.44, 5.60, 5.57 and 9.60 uA during the search
-and -4.7, -1.6, 2.4 and 14.3 nA after it at tt, ss_cold, ss_hot and ff_hot.
-On its own it divides a chirp by 8 up to 2003 MHz at ss_cold and 2112 MHz at
-ss_hot, and to the chirp's top at tt and the ff corners (j), against a fastest
-LO of 535.9 MHz.
-Block currents in reception at ss_hot (a) are bias 5.5 uA, mixer 50.1 uA,
-oscillator 66.2 uA, IF amplifier 88.3 uA, envelope detector 8.5 uA and
-comparator 5.4 uA. After `done` in calibration at tt (j) the whole receiver
-draws 258.6 uA: bias 5.37 uA, mixer 54.06 uA, oscillator 92.26 uA, IF
-amplifier 88.10 uA, envelope detector 8.10 uA and comparator 5.57 uA. At
-ff_hot the whole receiver draws 356.9 uA (a) and 357.4 uA after `done` in
-calibration (j), over the 350 uA that the specification sets at tt.
+After `done`, calibration at tt (k) measured 265.0 uA: bias 5.37 uA, mixer
+52.05 uA, oscillator 92.34 uA, IF amplifier 96.71 uA, envelope detector
+7.73 uA, comparator 5.56 uA and the stopped prescaler -4.6 nA. The prescaler
+draws 5.6 to 9.7 uA while the search runs. At ff_hot the receiver draws
+365.0 uA, over the 350 uA that the specification sets at tt.
 
-CPU time of one run of each bench, in seconds. Figures of run j come first.
-An older figure, with its run, is that bench's CPU before the present
-benches (for calibration, reception and receiver, a shorter or smaller run),
-and a cell that holds only an older figure was not run at j. Run j shared
-the machine's 8 cores with up to thirteen simulations.
+CPU time of one run of each bench inside `.ci/run` (k), in seconds, with up
+to eight simulations sharing the 8 cores:
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| receiver | 2450 (older 1837, f) | | | | |
-| reception | 1817 | 1641 (older 1460, a) | (older 1415, a) | (older 1818, a) | 2055 (older 1703, a) |
-| reception_weak | | (older 1067, d) | 1732 (older 1034, d) | | |
-| calibration | 1142 (older 839, f) | 993 (older 881, a) | 1008 (older 853, a) | (older 1204, a) | 1348 (older 1124, a) |
-| prescaler | 17 | 16 | 15 | 16 | 16 |
-| tuning | (older 90, b) | 85, mismatch samples 65 and 72 (older 78, a) | (older 75, a) | (older 108, a) | (older 100, a) |
-| drift | (older 451, h) | | | | |
-| logic | (older 1) | | | | |
+| receiver | 3132 | | | | |
+| reception | 2433 | 2164 | 2124 | 2738 | 2501 |
+| reception_strong | @STRONGCPU@ | | | | |
+| reception_weak | | @WEAKCPU@ |
+| calibration | 1523 | 1373 | 1263 | 1747 | 1573 |
+| tuning | 114 | 122 | 104 | 158 | 137 |
+| tuning, each mismatch sample | | 71 to 102 | 71 to 102 | | |
+| prescaler | 22 | 21 | 19 | 19 | 19 |
 
-Inside `.ci/run` (g), with up to eight simulations sharing the cores and the
-older benches, the receiver took 2903 s at tt, reception 1674 to 2088 s,
-reception_strong 1906 s, reception_weak 1624 and 1734 s, calibration 1004
-to 1452 s and tuning at most 122 s. Each bench's time-out (`minutes`) is
-about 2.5 times the largest CPU of run j where the bench was run there, so
-that a machine twice as slow still finishes: receiver 103, reception 86,
-reception_weak 73, calibration 57, tuning 5 (from the older 108 s at ff_cold,
-above the 85 s of j) and prescaler 1 minute. The others keep the time-outs
-set from run g: reception_strong 80 and drift 20 minutes, and the default
-30 minutes for if_response.
-
-The crossing
-runs are recorded in the crossing runs document, and the layout is shown in
+Each bench's time-out (`minutes`) is about 2.5 times its largest CPU inside
+`.ci/run`, so that a machine twice as slow still finishes. The crossing runs
+are recorded in the crossing runs document, and the layout is shown in
 `doc/plots/oscillator_layout.png`.
 
 ## Operation
@@ -141,6 +116,13 @@ settled, then releases it. The benches ramp the supply over 100 ns and release
 reset at 0.2 us, when the bias lines are within 1% of their final values at tt
 and ss_cold. The search takes 118 cycles of the 16 MHz clock
 (7.4 us) and raises `done`. `data_out` is not valid until `done` is high.
+While the search runs, the IF amplifier's offset loop runs nine times faster
+(its acquisition mode, on the logic's prescaler enable), so that the IF
+chain has cancelled its input offset and the detector's threshold has
+settled by the time `done` rises. Transients from power-up outside CI at
+ss_cold settled the threshold to within 1 mV 4.2 to 4.8 us after the supply
+ramp on three mismatch samples with 3.6 to 11.2 mV of input offset (design
+notes, acquisition mode).
 
 The word is set once, at reset, and the ring's frequency at a fixed word follows
 the supply. The drift run (`make drift`, tt process, schematic, commit 9bf5640)
@@ -179,7 +161,8 @@ crossings of the specified ranges, outside CI.
 | reception_strong | command, tt | the same with a -30 dBm pair | decoded |
 | reception_weak | command, ss_hot and ss_cold | the same with a -55 dBm pair and the word whose IF lies nearest 50 MHz in the band, noise-free | decoded, if_mhz, step_mv, threshold_mv |
 | tuning | command | power-up runs of 300 ns at words 0 and 15 (word 15 at the corners only, not for mismatch samples), one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
-| if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg |
+| if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain in the receive and acquisition modes, with 10 mismatch samples at ss_cold and ss_hot | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg, fast_phase_margin_deg, residual_mv, loop_range_use, threshold_mv |
+| zero_level | script, `make zero_level`, five corners, outside CI | `.noise` of the mixer with one switch on and of the chain, folded by hand, the detector's DC transfer, and the threshold and comparator offset over mismatch seeds 101 to 110 | each term of the '0' level budget and its margin, as an estimate |
 | logic | command, no corners | self-checking bench and reset test of the calibration logic in Icarus | failures, unknown_outputs |
 | drift | command, tt, `make drift` | word found at one temperature and supply, held at the others | LO frequency and IF per condition |
 

@@ -390,7 +390,12 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        word-15 power-up.
      - ``calibration`` and ``prescaler`` at five corners in every ``signoff
        run``. The CPU of each bench is in the README, and ``.ci/run`` prints
-       its wall time: @CI@.
+       its wall time: 6255 s on a clean clone of commit 85bade9, over the
+       45 minutes of the budget and the aim of 60, and listed as pending
+       (``cpu_budget``). The whole top level now runs with its logic at every
+       corner (``calibration``), which costs CPU, and the three runs of the
+       project rows ``decode_strong`` and ``decode_weak`` set the last 41
+       minutes.
    * - R5.7
      - Bit 0 of the bank is not common-centroid and the two outputs are not
        interleaved, so one ring node carries 2.1 fF more than the other.

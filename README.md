@@ -33,7 +33,7 @@ level come from an estimate until the noise and error model is built. Runs:
 - (a) `make crossings` on the circuits of commit df11f58: base runs and the crossings (crossing runs document).
 - (c) `signoff run signoff/oscillator.toml` at commit d317e0d (drawn and extracted oscillator).
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
-- (k) `.ci/run` on a clean clone of commit 85bade9 with an empty HOME: @CIVERDICT@, in @CIWALL@ s of wall time.
+- (k) `.ci/run` on a clean clone of commit 85bade9 with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 6255 s of wall time.
 - (m) `make zero_level ZERO_LEVEL_JOBS=2` at commit be46769 (estimate, five corners).
 - (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
 
@@ -43,8 +43,8 @@ figure.
 | figure | limit | corner | value | run |
 |---|---|---|---|---|
 | decode with the calibrated word (`decode`) | 1 | five corners | 1 at each, step 143.4 (ss_cold) to 194.2 mV (ff_hot) | k |
-| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | @WEAK@ | k |
-| decode at -30 dBm (`decode_strong`) | 1 | tt | @STRONG@ | k |
+| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 156.1 and 141.0 mV, settled threshold 46.8 and 51.4 mV, IF 41.5 and 36.3 MHz) | k |
+| decode at -30 dBm (`decode_strong`) | 1 | tt | 1 | k |
 | decode from reset (`decode_typical`) | 1 | tt | 1 (word 7) | k |
 | supply current | at most 350 uA | tt | 265.0 uA | k |
 | IF after calibration | 10 to 50 MHz | five corners | 31.6 (tt), 37.0 (ss_cold), 41.9 (ss_hot), 32.0 (ff_cold), 36.4 (ff_hot) MHz | k |
@@ -97,15 +97,21 @@ to eight simulations sharing the 8 cores:
 |---|---|---|---|---|---|
 | receiver | 3132 | | | | |
 | reception | 2433 | 2164 | 2124 | 2738 | 2501 |
-| reception_strong | @STRONGCPU@ | | | | |
-| reception_weak | | @WEAKCPU@ |
+| reception_strong | 2478 | | | | |
+| reception_weak | | 2113 | 2065 | | |
 | calibration | 1523 | 1373 | 1263 | 1747 | 1573 |
 | tuning | 114 | 122 | 104 | 158 | 137 |
 | tuning, each mismatch sample | | 71 to 102 | 71 to 102 | | |
 | prescaler | 22 | 21 | 19 | 19 | 19 |
 
+The locked rows' runs ended about 57 minutes into the run, and the three
+runs of the project rows `decode_strong` and `decode_weak`, which start
+after them, set the remaining 41 minutes with five cores idle. The whole
+`.ci/run` took 6255 s against the 45 minutes of the CPU budget (pending list).
 Each bench's time-out (`minutes`) is about 2.5 times its largest CPU inside
-`.ci/run`, so that a machine twice as slow still finishes. The crossing runs
+`.ci/run`, so that a machine twice as slow still finishes: receiver 131,
+reception 114, reception_strong 104, reception_weak 89, calibration 73,
+tuning 7 and prescaler 1 minute. The crossing runs
 are recorded in the crossing runs document, and the layout is shown in
 `doc/plots/oscillator_layout.png`.
 

@@ -616,6 +616,17 @@ The IF amplifier's supply current in receive mode is 97.94 uA at tt (mean
 from 13 to 14 us), beside the 97.9 uA of tail currents at commit 1b7da85,
 and the acquisition mode adds 1.17 uA at tt and 0.84 to 0.89 uA at ss_cold.
 
+Acquisition pin in the static decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The static deck of the reception family and the deck of ``make zero_level``
+were written against the IF amplifier before it gained its ``enable`` pin,
+so after the two were merged each instance had one node too few and ngspice
+stopped with an empty netlist (``reception`` at tt, ``reception_strong`` at
+tt and ``reception_weak`` at ss_cold and ss_hot, commit 27c7e4f). Both
+benches failed rather than print a figure. Each deck now ties the pin to
+ground, the receive mode (commit be46769).
+
 Figures at the five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -25,8 +25,16 @@ PAIR_START = 4.5e-6
 THRESHOLD_WINDOW = (PAIR_START - 4 * CLOCK_PERIOD, PAIR_START)
 IDLE = (1e-6, PAIR_START)
 SETTLE_TOLERANCE = 1e-3
-STOP = PAIR_START + 2 * BIT_TIME + 50e-9
+PAIR_END = PAIR_START + 2 * BIT_TIME
 LATE_ONE = (PAIR_START + 0.8 * BIT_TIME, PAIR_START + BIT_TIME)
+# A second pair, where a row asks for one at the corner, follows the first in the same run, so
+# that it needs no power-up of its own. Its word is loaded when the first pair ends, and the
+# gap holds the microsecond of '0' that the decision rule reads before a pair; the LO settles
+# on a new word within a few periods, and the chain has recovered from the '0' bit by then.
+GAP = 1.5e-6
+SECOND_START = PAIR_END + GAP
+STOP_ONE = PAIR_END + 50e-9
+STOP_TWO = SECOND_START + 2 * BIT_TIME + 50e-9
 STARTUP_TAIL = 200e-9
 IF_LOW = 10e6
 IF_HIGH = 50e6
@@ -40,7 +48,7 @@ BLOCKS = {
     "comparator": "vdd_cmp",
 }
 
-DECK = """* reception, {dbm:g} dbm 1-0 pair with word {word}
+DECK = """* reception, {title}
 .include "{header}"
 .include "{netlist}"
 .include "{cells}"
@@ -57,12 +65,12 @@ rclock clock_source clk 50
 * block supply meters
 {meters}
 
-* word from the logic's output cells, inputs tied to the rails
+* word from the logic's output cells, inputs on the rails or switched when a second pair needs another word
 {word_cells}
 
-* rf generator behind 50 ohm, ook envelope with 20 ns edges
-venvelope envelope 0 pwl(0 0 {pair_start:g} 0 {one_rise:g} 1 {one_end:g} 1 {zero_fall:g} 0)
-brf rf_emf 0 v = {amplitude:.6g} * v(envelope) * sin(2*3.141592653589793*{rf:g}*time)
+* rf generator behind 50 ohm, ook envelope in volts of emf with 20 ns edges
+venvelope envelope 0 pwl({envelope})
+brf rf_emf 0 v = v(envelope) * sin(2*3.141592653589793*{rf:g}*time)
 xmatch rf_emf rf_in 0 rf_match
 
 xdut rf_in iref clk word0 word1 word2 word3 enable lo_div data_out {supplies} 0 gotif_analog
@@ -145,18 +153,53 @@ def spice_time(text):
     return value
 
 
-def receiver_deck(word, dbm, step=50e-12):
+def pair_points(start, amplitude):
+    """PWL points of a 1-0 pair's envelope from START, in volts of emf."""
+    return [(start, 0.0), (start + 20e-9, amplitude), (start + BIT_TIME, amplitude), (start + BIT_TIME + 20e-9, 0.0)]
+
+
+def word_cell(bit, word, second_word):
+    """The logic's output cell for one bit, its input switched at the end of the first pair when the bit changes."""
+    first, second = word >> bit & 1, second_word >> bit & 1
+    if first == second:
+        return f"xword{bit} word{bit} {'vdd' if first else 0} vdd 0 sg13g2_buf_1"
+    level = {0: "0", 1: "{vdd}"}
+    ramp = "0 0 100n {vdd}" if first else "0 0"
+    source = f"vword{bit} word{bit}_in 0 pwl({ramp} {PAIR_END:g} {level[first]} {PAIR_END + 1e-9:g} {level[second]})"
+    return f"{source}\nxword{bit} word{bit} word{bit}_in vdd 0 sg13g2_buf_1"
+
+
+def receiver_deck(word, dbm, step=50e-12, second=None):
+    """The receiver deck with a 1-0 pair at DBM, and a second pair (dbm, word) after it when SECOND is given."""
     meters = "\n".join(f"vsupply_{block} vdd {pin} 0" for block, pin in BLOCKS.items())
-    word_cells = "\n".join(f"xword{bit} word{bit} {'vdd' if word >> bit & 1 else 0} vdd 0 sg13g2_buf_1" for bit in range(BITS))
+    second_word = word if second is None else second[1]
+    word_cells = "\n".join(word_cell(bit, word, second_word) for bit in range(BITS))
+    points = [(0.0, 0.0)] + pair_points(PAIR_START, emf_amplitude(dbm))
+    title = f"{dbm:g} dbm 1-0 pair with word {word}"
+    if second is not None:
+        points += pair_points(SECOND_START, emf_amplitude(second[0]))
+        title += f", then {second[0]:g} dbm with word {second[1]}"
+    envelope = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
     word_wires = "\n".join(f"cw_word{bit} word{bit} 0 5f" for bit in range(BITS))
     currents = " ".join(f"i(vsupply_{block})" for block in BLOCKS)
     vectors = f"v(data_out) v(clk) v(xdut.lo_ck) v(xdut.out_p) v(xdut.out_n) v(xdut.det) v(xdut.ref) i(vsupply) {currents}"
     return DECK.format(
-        dbm=dbm, word=word, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         cells=tuning.STANDARD_CELLS, root=ROOT, meters=meters, word_cells=word_cells, word_wires=word_wires,
-        pair_start=PAIR_START, one_rise=PAIR_START + 20e-9, one_end=PAIR_START + BIT_TIME,
-        zero_fall=PAIR_START + BIT_TIME + 20e-9, amplitude=emf_amplitude(dbm), rf=RF_HZ,
-        supplies=" ".join(BLOCKS.values()), vectors=vectors, stop=STOP, step=step)
+        envelope=envelope, rf=RF_HZ, supplies=" ".join(BLOCKS.values()), vectors=vectors,
+        stop=STOP_ONE if second is None else STOP_TWO, step=step)
+
+
+def second_pair(text):
+    """NAME:CORNERS:DBM:WORD, a second pair at the listed corners, for example strong:tt:-30:search."""
+    try:
+        name, corners, dbm, word = text.split(":")
+        dbm = float(dbm)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not NAME:CORNERS:DBM:WORD") from None
+    if not re.fullmatch(r"[a-z]+", name) or word not in ("search", "edge") or not corners:
+        raise argparse.ArgumentTypeError(f"{text}: name in lower-case letters, word search or edge")
+    return name, corners.split(","), dbm, word
 
 
 def main():
@@ -165,15 +208,25 @@ def main():
     parser.add_argument("--max-step", type=spice_time, default=50e-12, help="largest transient step, for example 25p")
     parser.add_argument("--word", choices=("search", "edge"), default="search",
                         help="the word the search finds, or the one whose IF lies nearest the top of the band")
+    parser.add_argument("--then", type=second_pair, action="append", default=[], metavar="NAME:CORNERS:DBM:WORD",
+                        help="a second pair after the first at the listed corners, printed as NAME_decoded and more")
     options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    seconds = [entry for entry in options.then if corner in entry[1]]
+    if len(seconds) > 1:
+        sys.exit(f"reception: {len(seconds)} second pairs at {corner}, one at most")
 
     frequencies = tuning.word_frequencies(folder)
-    word = search(frequencies) if options.word == "search" else edge_word(frequencies, RF_HZ, IF_LOW, IF_HIGH)
+    words = {"search": search(frequencies), "edge": None}
+    if options.word == "edge" or any(entry[3] == "edge" for entry in seconds):
+        words["edge"] = edge_word(frequencies, RF_HZ, IF_LOW, IF_HIGH)
+    word = words[options.word]
+    second = (seconds[0][2], words[seconds[0][3]]) if seconds else None
 
     static = static_threshold(folder)
-    spice.run(receiver_deck(word, options.dbm, options.max_step), folder, "reception", ["reception.dat"])
+    spice.run(receiver_deck(word, options.dbm, options.max_step, second), folder, "reception", ["reception.dat"])
     wave = spice.read(folder / "reception.dat")
     time = wave["time"]
     pair = (PAIR_START, PAIR_START + 2 * BIT_TIME)
@@ -185,9 +238,16 @@ def main():
         settled = settling_time(time, difference, 0.0, THRESHOLD_WINDOW, SETTLE_TOLERANCE, CLOCK_PERIOD)
         threshold, step = detector_levels(time, wave["v(xdut.det)"], wave["v(xdut.ref)"], THRESHOLD_WINDOW, LATE_ONE)
         ripple = tone_amplitude(time, wave["v(xdut.out_p)"] - wave["v(xdut.out_n)"], f_lo, *IDLE)
+        if second is not None:
+            second_start = SECOND_START
+            f_lo_second = frequency(time, wave["v(xdut.lo_ck)"], PAIR_END + 0.2e-6, second_start + 2 * BIT_TIME, vdd / 2)
+            second_threshold, second_step = detector_levels(
+                time, wave["v(xdut.det)"], wave["v(xdut.ref)"], (second_start - 4 * CLOCK_PERIOD, second_start),
+                (second_start + 0.8 * BIT_TIME, second_start + BIT_TIME))
+            second_result = decoded(time, wave["v(data_out)"], wave["v(clk)"], vdd, second_start, bit_time=BIT_TIME)
+        result = decoded(time, wave["v(data_out)"], wave["v(clk)"], vdd, PAIR_START, bit_time=BIT_TIME)
     except MeasureError as error:
         sys.exit(f"reception: {error}")
-    result = decoded(time, wave["v(data_out)"], wave["v(clk)"], vdd, PAIR_START, bit_time=BIT_TIME)
     supply = average(time, -wave["i(vsupply)"], *pair)
     blocks = {block: average(time, wave[f"i(vsupply_{block})"], *pair) for block in BLOCKS}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -206,6 +266,14 @@ def main():
     print(f"threshold_static_mv = {static * 1e3:.2f}")
     print(f"threshold_error_mv = {abs(threshold - static) * 1e3:.2f}")
     print(f"step_mv = {step * 1e3:.2f}")
+    if second is not None:
+        name = seconds[0][0]
+        print(f"{name}_dbm = {second[0]:g}")
+        print(f"{name}_word = {second[1]}")
+        print(f"{name}_decoded = {second_result}")
+        print(f"{name}_if_mhz = {if_hz(f_lo_second) / 1e6:.3f}")
+        print(f"{name}_threshold_mv = {second_threshold * 1e3:.2f}")
+        print(f"{name}_step_mv = {second_step * 1e3:.2f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 

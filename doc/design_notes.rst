@@ -805,6 +805,39 @@ commit ce1ebab it decoded the pair with word 7 and took 2450 s of CPU at tt,
 more than the 1837 s above for a longer run, because up to thirteen
 simulations shared the machine's 8 cores at the time.
 
+The project rows' pairs inside the reception runs
+--------------------------------------------------
+
+``signoff`` queues the benches of project rows after every run of the locked
+rows, so in ``.ci/run`` on commit 85bade9 the three runs of
+``reception_strong`` (tt) and ``reception_weak`` (ss_cold, ss_hot) started
+about 55 minutes in and set the last 41 minutes, with five cores idle. Each
+repeated the stepping run, the operating point and the 4.5 us power-up idle
+of a ``reception`` run at the same corner. Their pairs now follow the -50 dBm
+pair inside the ``reception`` run (``--then``): at tt a -30 dBm pair, and at
+ss_cold and ss_hot a -55 dBm pair with the word whose IF lies nearest 50 MHz,
+loaded at 14.5 us, each from 16.0 to 26.0 us after a 1.5 us gap. At ss_hot
+the search's word is 0 and the edge word 1, so the word changes between the
+pairs there. ``signoff sim signoff/gotif.toml reception --corner X -j 1`` on
+the working tree after commit e25078a, three runs side by side with other
+simulations:
+
+=======  ====================================  ==========  ============================
+corner   second pair                           CPU         before, two runs, 85bade9 CI
+=======  ====================================  ==========  ============================
+tt       -30 dBm, word 7, decoded, 174.65 mV   3541 s      2433 + 2478 s
+ss_cold  -55 dBm, word 1, decoded, 141.14 mV   3117 s      2164 + 2113 s
+ss_hot   -55 dBm, word 1, decoded, 156.11 mV   3163 s      2124 + 2065 s
+=======  ====================================  ==========  ============================
+
+The steps are those of the separate runs within 0.2 mV (174.5, 141.0 and
+156.1 mV), the first pair's figures are unchanged, and the threshold before
+the second pair is 46.97, 51.56 and 46.95 mV against 46.77, 51.37 and
+46.81 mV before the first. The three rows' runs now start with the locked
+ones, and by these figures the three take about 3,500 s less CPU than the
+six runs before. The tt run, 26 us long, is expected to be the longest
+run of CI, longer than the receiver's.
+
 Reception read the chain before it settled
 ------------------------------------------
 
@@ -886,6 +919,74 @@ was 1.26, 0.74, 0.29, 1.64 and 0.44 mV at tt, ss_cold, ss_hot, ff_cold and
 ff_hot, with 5.0, 1.9, 1.6, 12.4 and 11.6 mV of differential LO at the
 detector input, so the differential LO alone does not order the corners.
 ``threshold_settled`` stays in the pending list.
+
+Numerical noise of the ring-running transient
+---------------------------------------------
+
+The 1.1 mV by which det sits higher with the ring running is not a common-mode
+LO. In the reception run of ``.ci/run`` on commit 85bade9 at tt, the IF output
+carried 23.9 mV rms of differential content between 1 and 60 MHz over 3.5 to
+4.5 us, with no input and no noise source, spread over the band rather than
+in lines, while its common mode held under 0.6 mV peak to peak. The detector
+rectifies it as it rectifies noise, and the noise-only shift goes as the
+square of the rms, so 24 mV against the 83 mV of the '0' level estimate at
+tt gives about 1.5 mV. Copies of that reception deck, cut to 2 us and run by
+hand outside CI (scratch decks, not committed), read the same content over
+1.2 to 2 us with one thing changed at a time. CPU is user time with up to
+eight runs sharing the cores:
+
+=====================================  ==============  =================  ======
+deck                                   IF output, rms  mixer output, rms  CPU
+=====================================  ==============  =================  ======
+gear, 50 ps maximum step (as in CI)    20.2 mV         0.050 mV           237 s
+the same, clock held low               15.1 mV         0.035 mV           237 s
+the same, ideal supply (1 mOhm)        19.7 mV         0.047 mV           241 s
+gear, 50 ps, ``trtol=1``               6.6 mV          0.016 mV           529 s
+gear, 50 ps, ``reltol=1e-4``           5.7 mV          0.012 mV           649 s
+gear, 25 ps                            3.8 mV          0.008 mV           380 s
+gear, 25 ps, ``reltol=1e-4``           6.3 mV          0.014 mV           703 s
+trapezoidal, 50 ps                     13.2 mV         0.029 mV           244 s
+=====================================  ==============  =================  ======
+
+The content falls three- to fivefold when the solver is held tighter, and
+not when the supply is made ideal, so most of it is the solver's own error:
+where each step lands against an LO edge sets a small error in each switch's
+conducting time, which the mixer turns into 35 to 50 uV rms at its output
+and the IF amplifier's 50 dB into about 20 mV. Holding the clock low took
+about a quarter off. A real ring's jitter acts on the mixer in the same way, and the model
+of noise and errors will have to hold that term; these runs do not size it.
+
+Three attempts to read the threshold without that error, each a copy of the
+reception deck run by hand to the end of the idle (4.5 us) outside CI, with
+the threshold read over the last four clock periods as the bench does:
+
+=========================================  =============  =============  ======  ======
+deck                                       tt             ff_cold        CPU tt  IF rms
+=========================================  =============  =============  ======  ======
+gear, 50 ps (``.ci/run``, 85bade9)         46.77 (1.26)   45.41 (1.64)   561 s   23.9
+trapezoidal, 50 ps                         47.52 (0.51)   44.58 (2.46)   560 s   13.2
+gear, 25 ps, ``reltol=1e-4``               47.85 (0.18)   46.77 (0.27)   1601 s  4.5
+=========================================  =============  =============  ======  ======
+
+Thresholds in mV with the error against the static threshold (48.03 mV at
+tt, 47.04 mV at ff_cold) in brackets; the IF column is the differential
+content at tt in mV rms over the last microsecond. The ff_cold runs took 787
+and 2578 s. With the solver held tight the threshold lies within 0.18 and
+0.27 mV of the static one and still rises by about 0.15 mV each half
+microsecond, so at these two corners the circuit settles within the 1 mV
+of R5.9; trapezoidal
+integration halves the error at tt and makes it worse at ff_cold, so it is
+no remedy. The earlier proposal, feeding the replica the inputs' common mode
+at high frequency, answers a cause that these runs rule out, and was not
+tried. Reading the row within 1 mV in CI needs the 25 ps step, about 1.6
+times the CPU of the reception family, which the CPU budget does not hold,
+so ``threshold_settled`` stays in the pending list with the CI's figures.
+
+The same numerical noise sits in every decode bench, which is called
+noise-free: about 20 to 27 mV rms at the IF output at tt and ff_cold. It
+costs the decode benches about 1 to 2 mV of the '0' level's margin, and it
+is larger than the signal of a linear level near -75 dBm, which the
+agreement bench of the model will have to take into account.
 
 Calibration on the whole top level
 ----------------------------------

@@ -387,7 +387,9 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        prescaler's chirp has a bench of its own (``prescaler``, project row
        ``prescaler_division``). The receiver releases reset at 0.2 us and
        starts its pair soon after ``done``. Seeded tuning runs skip the
-       word-15 power-up.
+       word-15 power-up. The project rows' pairs (``decode_strong`` at tt,
+       ``decode_weak`` at ss_cold and ss_hot) follow the -50 dBm pair inside
+       the ``reception`` run, so they start with the locked rows' runs.
      - ``calibration`` and ``prescaler`` at five corners in every ``signoff
        run``. The CPU of each bench is in the README, and ``.ci/run`` prints
        its wall time: 6255 s on a clean clone of commit 85bade9, over the
@@ -433,4 +435,9 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        and 1.64 mV at ff_cold, missed, and 0.74, 0.29 and 0.44 mV at
        ss_cold, ss_hot and ff_hot. The running LO raises det by 1.1 mV over
        the static point at tt (design notes, reception read the chain before
-       it settled). The row is in the pending list.
+       it settled). The shift is the solver's numerical noise at the 50 ps
+       step, which the detector rectifies: copies of the deck run by hand to
+       the end of the idle with a 25 ps step and ``reltol=1e-4`` read 0.18 mV
+       at tt and 0.27 mV at ff_cold (design notes, numerical noise of the
+       ring-running transient). The row is in the pending list, since CI
+       cannot afford that step.

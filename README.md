@@ -163,9 +163,7 @@ crossings of the specified ranges, outside CI.
 | receiver | deck, tt | whole receiver from power-up: reset released at 0.2 us, search with the logic in `d_cosim`, then a -50 dBm 1-0 pair through the match from 7.8 to 17.8 us | decoded, word, settle_us |
 | calibration | deck | whole top level from power-up with the logic in `d_cosim` and the RF input terminated through the match, reset released at 0.2 us, to 8.2 us (about 0.6 us after `done`) | settle_us, if_mhz, word, end_stop, supply_ua and block currents after `done` |
 | prescaler | deck | the prescaler alone on its own supply, driven through a kit inverter by a chirp from 200 MHz to 3 GHz in 200 ns | max_div_mhz |
-| reception | command | one run stepping the word for the per-word frequencies, the search by the logic model, an operating point of the chain with both LO gates held at vdd, then the whole receiver with that word from power-up, idle to 4.5 us, a -50 dBm '1' from 4.5 to 9.5 us and a '0' from 9.5 to 14.5 us | decoded, supply_ua, block currents, if_mhz, lo_ripple_mv, startup_ns, chain_settle_us, threshold_mv, threshold_static_mv, threshold_error_mv, step_mv |
-| reception_strong | command, tt | the same with a -30 dBm pair | decoded |
-| reception_weak | command, ss_hot and ss_cold | the same with a -55 dBm pair and the word whose IF lies nearest 50 MHz in the band, noise-free | decoded, if_mhz, step_mv, threshold_mv |
+| reception | command | one run stepping the word for the per-word frequencies, the search by the logic model, an operating point of the chain with both LO gates held at vdd, then the whole receiver with that word from power-up, idle to 4.5 us, a -50 dBm '1' from 4.5 to 9.5 us and a '0' from 9.5 to 14.5 us; at tt a -30 dBm pair follows, and at ss_cold and ss_hot a -55 dBm pair with the word whose IF lies nearest 50 MHz in the band, loaded at 14.5 us, each from 16.0 to 26.0 us | decoded, supply_ua, block currents, if_mhz, lo_ripple_mv, startup_ns, chain_settle_us, threshold_mv, threshold_static_mv, threshold_error_mv, step_mv; for the second pair strong_ or weak_ dbm, word, decoded, if_mhz, threshold_mv, step_mv |
 | tuning | command | power-up runs of 300 ns at words 0 and 15 (word 15 at the corners only, not for mismatch samples), one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
 | if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain in the receive and acquisition modes, with 10 mismatch samples at ss_cold and ss_hot | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg, fast_phase_margin_deg, residual_mv, loop_range_use, threshold_mv |
 | zero_level | script, `make zero_level`, five corners, outside CI | `.noise` of the mixer with one switch on and of the chain, folded by hand, the detector's DC transfer, and the threshold and comparator offset over mismatch seeds 101 to 110 | each term of the '0' level budget and its margin, as an estimate |

@@ -835,8 +835,11 @@ The steps are those of the separate runs within 0.2 mV (174.5, 141.0 and
 the second pair is 46.97, 51.56 and 46.95 mV against 46.77, 51.37 and
 46.81 mV before the first. The three rows' runs now start with the locked
 ones, and by these figures the three take about 3,500 s less CPU than the
-six runs before. The tt run, 26 us long, is expected to be the longest
-run of CI, longer than the receiver's.
+six runs before. In ``.ci/run`` on a clean clone of commit cb8c079 the
+reception runs took 4016 s (tt), 3716 s (ss_cold), 3514 s (ss_hot),
+2613 s (ff_cold) and 2358 s (ff_hot) of CPU, the tt run set the signoff
+run's 4037 s, and the whole ``.ci/run`` took 4468 s against 6255 s on
+commit 85bade9, and the same rows met and missed.
 
 Reception read the chain before it settled
 ------------------------------------------

@@ -392,12 +392,14 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        the ``reception`` run, so they start with the locked rows' runs.
      - ``calibration`` and ``prescaler`` at five corners in every ``signoff
        run``. The CPU of each bench is in the README, and ``.ci/run`` prints
-       its wall time: 6255 s on a clean clone of commit 85bade9, over the
-       45 minutes of the budget and the aim of 60, and listed as pending
-       (``cpu_budget``). The whole top level now runs with its logic at every
-       corner (``calibration``), which costs CPU, and the three runs of the
-       project rows ``decode_strong`` and ``decode_weak`` set the last 41
-       minutes.
+       its wall time: 6255 s on a clean clone of commit 85bade9, when the
+       three runs of the project rows ``decode_strong`` and ``decode_weak``
+       set the last 41 minutes, and 4468 s on commit cb8c079 with their
+       pairs inside the ``reception`` runs, over the 45 minutes of the budget
+       and the aim of 60, and listed as pending (``cpu_budget``). The whole
+       top level now runs with its logic at every corner (``calibration``),
+       which costs CPU; the tt run of ``reception`` (4016 s) sets the wall
+       time now.
    * - R5.7
      - Bit 0 of the bank is not common-centroid and the two outputs are not
        interleaved, so one ring node carries 2.1 fF more than the other.
@@ -431,7 +433,7 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        clock periods of the idle and compares it with the static threshold
        from an operating point of the chain with both LO gates at vdd.
      - Project row ``threshold_settled`` (at most 1 mV) on ``reception`` at
-       the five corners. Run in ``.ci/run`` on commit 85bade9: 1.26 mV at tt
+       the five corners. Run in ``.ci/run`` on commits 85bade9 and cb8c079, alike: 1.26 mV at tt
        and 1.64 mV at ff_cold, missed, and 0.74, 0.29 and 0.44 mV at
        ss_cold, ss_hot and ff_hot. The running LO raises det by 1.1 mV over
        the static point at tt (design notes, reception read the chain before

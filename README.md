@@ -33,7 +33,7 @@ level come from an estimate until the noise and error model is built. Runs:
 - (a) `make crossings` on the circuits of commit df11f58: base runs and the crossings (crossing runs document).
 - (c) `signoff run signoff/oscillator.toml` at commit d317e0d (drawn and extracted oscillator).
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
-- (k) `.ci/run` on a clean clone of commit 85bade9 with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 6255 s of wall time.
+- (p) `.ci/run` on a clean clone of commit cb8c079 with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 4468 s of wall time.
 - (m) `make zero_level ZERO_LEVEL_JOBS=2` at commit be46769 (estimate, five corners).
 - (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
 
@@ -42,31 +42,31 @@ figure.
 
 | figure | limit | corner | value | run |
 |---|---|---|---|---|
-| decode with the calibrated word (`decode`) | 1 | five corners | 1 at each, step 143.4 (ss_cold) to 194.2 mV (ff_hot) | k |
-| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 156.1 and 141.0 mV, settled threshold 46.8 and 51.4 mV, IF 41.5 and 36.3 MHz) | k |
-| decode at -30 dBm (`decode_strong`) | 1 | tt | 1 | k |
-| decode from reset (`decode_typical`) | 1 | tt | 1 (word 7) | k |
-| supply current | at most 350 uA | tt | 265.0 uA | k |
-| IF after calibration | 10 to 50 MHz | five corners | 31.6 (tt), 37.0 (ss_cold), 41.9 (ss_hot), 32.0 (ff_cold), 36.4 (ff_hot) MHz | k |
-| search settling | at most 10 us | five corners | 7.350 to 7.351 us | k |
-| IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds | k |
-| tuning monotonic | 1 | five corners and 40 seeds | 1 at each | k |
-| largest step | at most 30 MHz | five corners | 15.9 (ss_cold) to 18.3 (ff_hot) MHz | k |
-| oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns; 86 to 122 ns at the loaded word in reception | k |
-| IF gain 10 to 50 MHz | at least 45 dB | five corners | 48.5 (ff_hot) to 53.3 (ss_cold) dB | k |
-| IF gain under mismatch (`if_gain_mismatch`) | at least 45 dB | ss_cold, ss_hot, 10 samples | 52.4 to 53.7 and 48.1 to 49.7 dB | k |
-| offset loop phase margin | at least 45 deg | five corners | 84.1 to 86.9 deg (acquisition mode 53.7 to 67.8 deg) | k |
-| offset loop residual at the IF input (`offset_loop_residual`) | at most 0.04 mV | ss_cold, ss_hot, 10 samples | at most 0.026 mV | k |
-| offset loop range in use (`offset_loop_range_use`) | at most 0.8 | ss_cold, ss_hot, 10 samples | at most 0.39 | k |
-| threshold under mismatch (`threshold_mismatch`) | at least 35 mV | ss_cold, ss_hot, 10 samples | 47.4 mV lowest | k |
-| threshold at the end of the idle against the static one (`threshold_settled`) | at most 1 mV | five corners | 1.26 (tt), 0.74, 0.29, 1.64 (ff_cold), 0.44 mV; missed at tt and ff_cold, pending | k |
+| decode with the calibrated word (`decode`) | 1 | five corners | 1 at each, step 143.4 (ss_cold) to 194.2 mV (ff_hot) | p |
+| decode at -55 dBm, IF nearest 50 MHz (`decode_weak`) | 1 | ss_hot, ss_cold | 1 and 1 (step 156.1 and 141.1 mV, threshold before the pair 47.0 and 51.6 mV, IF 41.6 and 36.3 MHz; a second pair in the `reception` run) | p |
+| decode at -30 dBm (`decode_strong`) | 1 | tt | 1 (step 174.7 mV; a second pair in the `reception` run) | p |
+| decode from reset (`decode_typical`) | 1 | tt | 1 (word 7) | p |
+| supply current | at most 350 uA | tt | 265.0 uA | p |
+| IF after calibration | 10 to 50 MHz | five corners | 31.6 (tt), 37.0 (ss_cold), 41.9 (ss_hot), 32.0 (ff_cold), 36.4 (ff_hot) MHz | p |
+| search settling | at most 10 us | five corners | 7.350 to 7.351 us | p |
+| IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds | p |
+| tuning monotonic | 1 | five corners and 40 seeds | 1 at each | p |
+| largest step | at most 30 MHz | five corners | 15.9 (ss_cold) to 18.3 (ff_hot) MHz | p |
+| oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns; 86 to 122 ns at the loaded word in reception | p |
+| IF gain 10 to 50 MHz | at least 45 dB | five corners | 48.5 (ff_hot) to 53.3 (ss_cold) dB | p |
+| IF gain under mismatch (`if_gain_mismatch`) | at least 45 dB | ss_cold, ss_hot, 10 samples | 52.4 to 53.7 and 48.1 to 49.7 dB | p |
+| offset loop phase margin | at least 45 deg | five corners | 84.1 to 86.9 deg (acquisition mode 53.7 to 67.8 deg) | p |
+| offset loop residual at the IF input (`offset_loop_residual`) | at most 0.04 mV | ss_cold, ss_hot, 10 samples | at most 0.026 mV | p |
+| offset loop range in use (`offset_loop_range_use`) | at most 0.8 | ss_cold, ss_hot, 10 samples | at most 0.39 | p |
+| threshold under mismatch (`threshold_mismatch`) | at least 35 mV | ss_cold, ss_hot, 10 samples | 47.4 mV lowest | p |
+| threshold at the end of the idle against the static one (`threshold_settled`) | at most 1 mV | five corners | 1.26 (tt), 0.74, 0.29, 1.64 (ff_cold), 0.44 mV; missed at tt and ff_cold, pending; the shift is the solver's numerical noise, and copies of the deck with a 25 ps step and `reltol=1e-4` read 0.18 and 0.27 mV at tt and ff_cold outside CI (design notes) | p |
 | '0' level margin over its budget | at least 0 | five corners | 20.3 (tt), 15.7 (ss_cold), 25.1 (ss_hot), 16.7 (ff_cold), 22.7 (ff_hot) mV, estimate | m |
-| prescaler division (`prescaler_division`) | at least 700 MHz | five corners | 2003 (ss_cold), 2112 (ss_hot), and the top of the chirp (2948 to 2950 MHz) at tt, ff_cold and ff_hot | k |
-| drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c, k |
-| DRC, LVS of the drawn oscillator | clean, match | | no violation, match | c, k |
+| prescaler division (`prescaler_division`) | at least 700 MHz | five corners | 2003 (ss_cold), 2112 (ss_hot), and the top of the chirp (2948 to 2950 MHz) at tt, ff_cold and ff_hot | p |
+| drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c, p |
+| DRC, LVS of the drawn oscillator | clean, match | | no violation, match | c, p |
 | model sensitivity, agreement, flow, replica loop | | | not built yet | pending |
 
-Frequencies of the ring at words 0 and 15, and where the search ends (k):
+Frequencies of the ring at words 0 and 15, and where the search ends (p):
 
 | corner | f(0) | f(15) | word, model search | word, calibration | end stop |
 |---|---|---|---|---|---|
@@ -84,34 +84,32 @@ on the stepped frequencies rejects it and the transistor calibration keeps
 it, so the IF is 25.5 MHz in `reception` and 41.9 MHz in `calibration`, both
 in band.
 
-After `done`, calibration at tt (k) measured 265.0 uA: bias 5.37 uA, mixer
+After `done`, calibration at tt (p) measured 265.0 uA: bias 5.37 uA, mixer
 52.05 uA, oscillator 92.34 uA, IF amplifier 96.71 uA, envelope detector
 7.73 uA, comparator 5.56 uA and the stopped prescaler -4.6 nA. The prescaler
 draws 5.6 to 9.7 uA while the search runs. At ff_hot the receiver draws
 365.0 uA, over the 350 uA that the specification sets at tt.
 
-CPU time of one run of each bench inside `.ci/run` (k), in seconds, with up
+CPU time of one run of each bench inside `.ci/run` (p), in seconds, with up
 to eight simulations sharing the 8 cores:
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| receiver | 3132 | | | | |
-| reception | 2433 | 2164 | 2124 | 2738 | 2501 |
-| reception_strong | 2478 | | | | |
-| reception_weak | | 2113 | 2065 | | |
-| calibration | 1523 | 1373 | 1263 | 1747 | 1573 |
-| tuning | 114 | 122 | 104 | 158 | 137 |
-| tuning, each mismatch sample | | 71 to 102 | 71 to 102 | | |
-| prescaler | 22 | 21 | 19 | 19 | 19 |
+| receiver | 3002 | | | | |
+| reception, with the project rows' second pair at tt, ss_cold and ss_hot | 4016 | 3716 | 3514 | 2613 | 2358 |
+| calibration | 1421 | 1273 | 1277 | 1719 | 1441 |
+| tuning | 107 | 88 | 90 | 128 | 123 |
+| tuning, each mismatch sample | | 70 to 93 | 70 to 93 | | |
+| prescaler | 19 | 18 | 17 | 19 | 17 |
 
-The locked rows' runs ended about 57 minutes into the run, and the three
-runs of the project rows `decode_strong` and `decode_weak`, which start
-after them, set the remaining 41 minutes with five cores idle. The whole
-`.ci/run` took 6255 s against the 45 minutes of the CPU budget (pending list).
-Each bench's time-out (`minutes`) is about 2.5 times its largest CPU inside
-`.ci/run`, so that a machine twice as slow still finishes: receiver 131,
-reception 114, reception_strong 104, reception_weak 89, calibration 73,
-tuning 7 and prescaler 1 minute. The crossing runs
+The runs of the project rows `decode_strong` and `decode_weak` are second
+pairs inside the `reception` runs, so they start with the locked rows' runs
+and no longer run last. The tt run of `reception`, 26 us long, set the
+signoff run's 4037 s, and the whole `.ci/run` took 4468 s, against the
+45 minutes of the CPU budget and the aim of 60 (pending list). Each bench's
+time-out (`minutes`) is at least 2.5 times its largest CPU inside `.ci/run`,
+so that a machine twice as slow still finishes: receiver 131, reception 180,
+calibration 73, tuning 7 and prescaler 1 minute. The crossing runs
 are recorded in the crossing runs document, and the layout is shown in
 `doc/plots/oscillator_layout.png`.
 

@@ -26,7 +26,6 @@ THRESHOLD_WINDOW = (PAIR_START - 4 * CLOCK_PERIOD, PAIR_START)
 IDLE = (1e-6, PAIR_START)
 SETTLE_TOLERANCE = 1e-3
 PAIR_END = PAIR_START + 2 * BIT_TIME
-LATE_ONE = (PAIR_START + 0.8 * BIT_TIME, PAIR_START + BIT_TIME)
 # A second pair, where a row asks for one at the corner, follows the first in the same run, so
 # that it needs no power-up of its own. Its word is loaded when the first pair ends, and the
 # gap holds the microsecond of '0' that the decision rule reads before a pair; the LO settles
@@ -190,6 +189,12 @@ def receiver_deck(word, dbm, step=50e-12, second=None):
         stop=STOP_ONE if second is None else STOP_TWO, step=step)
 
 
+def pair_levels(time, wave, start):
+    """Threshold over the last four clock periods before the pair that starts at START, and its step late in the '1'."""
+    return detector_levels(time, wave["v(xdut.det)"], wave["v(xdut.ref)"], (start - 4 * CLOCK_PERIOD, start),
+                           (start + 0.8 * BIT_TIME, start + BIT_TIME))
+
+
 def second_pair(text):
     """NAME:CORNERS:DBM:WORD, a second pair at the listed corners, for example strong:tt:-30:search."""
     try:
@@ -229,22 +234,19 @@ def main():
     spice.run(receiver_deck(word, options.dbm, options.max_step, second), folder, "reception", ["reception.dat"])
     wave = spice.read(folder / "reception.dat")
     time = wave["time"]
-    pair = (PAIR_START, PAIR_START + 2 * BIT_TIME)
+    pair = (PAIR_START, PAIR_END)
 
     try:
         f_lo = frequency(time, wave["v(xdut.lo_ck)"], *IDLE, vdd / 2)
         startup = startup_time(time, wave["v(xdut.lo_ck)"], IDLE[0], tail=STARTUP_TAIL)
         difference = wave["v(xdut.det)"] - wave["v(xdut.ref)"]
         settled = settling_time(time, difference, 0.0, THRESHOLD_WINDOW, SETTLE_TOLERANCE, CLOCK_PERIOD)
-        threshold, step = detector_levels(time, wave["v(xdut.det)"], wave["v(xdut.ref)"], THRESHOLD_WINDOW, LATE_ONE)
+        threshold, step = pair_levels(time, wave, PAIR_START)
         ripple = tone_amplitude(time, wave["v(xdut.out_p)"] - wave["v(xdut.out_n)"], f_lo, *IDLE)
         if second is not None:
-            second_start = SECOND_START
-            f_lo_second = frequency(time, wave["v(xdut.lo_ck)"], PAIR_END + 0.2e-6, second_start + 2 * BIT_TIME, vdd / 2)
-            second_threshold, second_step = detector_levels(
-                time, wave["v(xdut.det)"], wave["v(xdut.ref)"], (second_start - 4 * CLOCK_PERIOD, second_start),
-                (second_start + 0.8 * BIT_TIME, second_start + BIT_TIME))
-            second_result = decoded(time, wave["v(data_out)"], wave["v(clk)"], vdd, second_start, bit_time=BIT_TIME)
+            f_lo_second = frequency(time, wave["v(xdut.lo_ck)"], PAIR_END + 0.2e-6, SECOND_START + 2 * BIT_TIME, vdd / 2)
+            second_threshold, second_step = pair_levels(time, wave, SECOND_START)
+            second_result = decoded(time, wave["v(data_out)"], wave["v(clk)"], vdd, SECOND_START, bit_time=BIT_TIME)
         result = decoded(time, wave["v(data_out)"], wave["v(clk)"], vdd, PAIR_START, bit_time=BIT_TIME)
     except MeasureError as error:
         sys.exit(f"reception: {error}")

@@ -266,11 +266,11 @@ def group_sum(densities, prefixes, exclude=()):
     return sum(densities[name] for name in selected)
 
 
-def if_noise(folder, corner):
+def if_noise(folder, text):
     """IF output density over frequency for each LO, with the mixer's contributions at 30 MHz."""
-    chain_log = simulate(folder, "chain", CHAIN.format(header=header(corner), root=ROOT),
+    chain_log = simulate(folder, "chain", CHAIN.format(header=text, root=ROOT),
                          ["chain_gain.dat", "chain_noise.raw"])
-    mixer_log = simulate(folder, "mixer", MIXER.format(header=header(corner), root=ROOT),
+    mixer_log = simulate(folder, "mixer", MIXER.format(header=text, root=ROOT),
                          ["mixer_gain.dat", "mixer_output_noise.raw", "mixer_gate_noise.raw"])
     threshold = figure(chain_log, "chain_threshold_mv") * 1e-3
     common_mode = figure(chain_log, "chain_out_cm_v")
@@ -333,8 +333,8 @@ def if_noise(folder, corner):
     return frequency, spectra, threshold, common_mode, shares, match_gain, conversion, mixer_current, load_noise
 
 
-def detector(folder, corner, common_mode):
-    deck = DETECTOR.format(header=header(corner), cm=common_mode, half=SWEEP_HALF_V, sentinel=SENTINEL)
+def detector(folder, text, common_mode):
+    deck = DETECTOR.format(header=text, cm=common_mode, half=SWEEP_HALF_V, sentinel=SENTINEL)
     log = simulate(folder, "detector", deck, ["detector_sweep.dat"])
     sweep = spice.read(folder / "detector_sweep.dat")
     if "v-sweep" not in sweep:
@@ -344,23 +344,23 @@ def detector(folder, corner, common_mode):
     return difference, transfer, figure(log, "lowpass_hz"), figure(log, "detector_noise_v"), figure(log, "ref_v")
 
 
-def mismatch_runs(folder, corner, common_mode, level, jobs):
+def mismatch_runs(folder, headers, common_mode, level, vdd, jobs, seeds=(None,) + SEEDS):
+    """Detector thresholds and comparator offsets, in volts, for each seed, with HEADERS(seed) as its header."""
     low, high = -RAMP_MV * 1e-3, RAMP_MV * 1e-3
 
     def threshold(seed):
-        deck = OFFSET.format(header=header(corner, seed), cm=common_mode)
+        deck = OFFSET.format(header=headers(seed), cm=common_mode)
         return figure(simulate(folder / f"seed{seed or 0}", "offset", deck), "threshold_mv") * 1e-3
 
     def comparator(seed):
-        deck = COMPARATOR.format(header=header(corner, seed), level=level, low=low, high=high,
+        deck = COMPARATOR.format(header=headers(seed), level=level, low=low, high=high,
                                  start=RAMP_START, stop=RAMP_STOP, delay=CLOCK_DELAY, period=CLOCK_PERIOD)
         run = folder / f"seed{seed or 0}"
         simulate(run, "comparator", deck, ["comparator.dat"])
         wave = spice.read(run / "comparator.dat")
         edges = CLOCK_DELAY + CLOCK_PERIOD * np.arange(1, int((RAMP_STOP - CLOCK_DELAY) / CLOCK_PERIOD))
-        return zl.crossing_offset(wave["time"], wave["v(data)"], wave["ramp"], edges + SAMPLE_DELAY, corner["vdd"])
+        return zl.crossing_offset(wave["time"], wave["v(data)"], wave["ramp"], edges + SAMPLE_DELAY, vdd)
 
-    seeds = (None,) + SEEDS
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         thresholds = list(pool.map(threshold, seeds))
         offsets = list(pool.map(comparator, seeds))
@@ -378,8 +378,8 @@ def main():
         shutil.rmtree(folder)
 
     frequency, spectra, threshold, common_mode, shares, match_gain, conversion, mixer_current, load_noise = \
-        if_noise(folder, corner)
-    difference, transfer, lowpass_hz, detector_noise, level = detector(folder, corner, common_mode)
+        if_noise(folder, header(corner))
+    difference, transfer, lowpass_hz, detector_noise, level = detector(folder, header(corner), common_mode)
 
     worst = None
     for lo_hz, density in spectra.items():
@@ -391,7 +391,8 @@ def main():
     curvature = zl.gaussian_curvature(difference, transfer, sigma_if)
     sigma0 = math.hypot(zl.lowpass_sigma(frequency, density, curvature, lowpass_hz), detector_noise)
 
-    thresholds, offsets = mismatch_runs(folder, corner, common_mode, level, options.jobs)
+    thresholds, offsets = mismatch_runs(folder, lambda seed: header(corner, seed), common_mode, level, corner["vdd"],
+                                        options.jobs)
     detector_offset = zl.three_sigma(thresholds[1:], thresholds[0])
     comparator_offset = zl.three_sigma(offsets[1:], 0.0)
     offsets_3sigma = math.hypot(detector_offset, comparator_offset)

@@ -1310,3 +1310,112 @@ differ from those of the same seeds on commit 9ac185e. ``signoff sim signoff/got
 gave IF gains of 48.0 (ff_hot) to 53.7 dB (ss_cold) over every sample,
 thresholds of 40.2 (ff_hot) to 54.5 mV, phase margins of 73.4 to 90.5 degrees
 and at most 0.39 of the loop's range in use.
+
+Noise and error model
+---------------------
+
+The model (``gotif/model.py``) turns block runs at one corner and seed into a
+bit error rate and a sensitivity. Its command bench ``model`` makes every
+run through the sign-off header, so a mismatch sample draws its own offsets
+and gains, and no parameter is typed in:
+
+- the stepping run and the search by the logic model, for the calibrated word
+  and its IF;
+- ``.noise`` of the mixer with one switch on and of the chain with both LO
+  gates held on, folded from LO ± f and 3LO ± f as in the '0' level budget
+  above, for the IF output density at each LO with the IF at 10, 20, 30, 40
+  or 50 MHz on either side of 408 MHz;
+- AC of the match and of the mixer from its gate with one switch on, and of
+  the IF amplifier driven through the mixer's output resistance;
+- a 4.5 us transient of mixer, IF amplifier, detector and comparator with a
+  30 MHz tone on the LO gates stepped in 14 octaves, whose IF output
+  amplitudes fit the clip level of a tanh limiter behind the AC gain;
+- a 0.7 us transient of the chain with the ring at the calibrated word, for
+  the LO at the IF output;
+- the detector's DC transfer at the IF output's common mode, its low-pass
+  corner and its own noise, and the preamplifier noise of the comparator;
+- the threshold of the chain's operating point, and the offsets of the
+  detector and comparator: at a corner, three sigma over seeds 101 to 110
+  of the kit's mismatch sections, and in a mismatch sample the sample's own
+  comparator offset, with the detector's offset already in its threshold.
+
+The tone's linear IF amplitude is the generator's EMF times the match's gain
+at 408 MHz, 2/π times the mixer's static gain at the IF, and the IF
+amplifier's gain there. The detector's mean output is its DC transfer
+averaged over the tone's phase, the LO's phase and the Gaussian IF noise
+after the limiter. Its sigma after the low-pass holds the tone's beat with
+the in-phase noise at the IF (the slope of the mean against amplitude times
+twice the IF density) and the noise's beat with itself (the mean curvature),
+both over π/2 times the low-pass corner, with the detector's and the
+comparator's own noise. The host reads ``data_out`` once a bit, at its last
+clock edge, and each level holds what the low-pass keeps of the bit before
+it. The error rate is the mean of the '0' and '1' error probabilities, at an
+offset of plus and minus three sigma toward '1' at a corner and at the
+sample's own offset under mismatch, and the sensitivity is the lowest
+level at which the worse of the two is 1e-3, found by bisection between
+-110 and 0 dBm. Where the rate never falls to 1e-3 (an error floor), the
+bench prints the IFs concerned and fails.
+
+It is an estimate. ngspice has no periodic noise analysis, and the model
+leaves out the switches' noise while they cross, the LO harmonics beyond the
+third, the latch's own noise, the detector's frequency response at the IF
+(its transfer is static) and the noise's own limiting beyond the tanh's.
+
+``signoff sim signoff/gotif.toml model --corner X -j 1 --samples 0`` on the
+circuits of commit b8c4804 with this bench (not yet committed then) gave:
+
+============================  ======  =======
+figure                        tt      ss_cold
+============================  ======  =======
+sensitivity, worst IF         -72.57  -72.08
+IF where it is worst          50 MHz  50 MHz
+sensitivity, calibrated IF    -76.64  -74.72
+calibrated IF                 31.4    36.3
+IF output noise, rms          79.65   99.09
+noise-only shift              11.31   17.34
+LO shift                      0.01    0.00
+sigma after the low-pass      1.232   1.699
+detector 3-sigma offset       4.90    4.87
+comparator 3-sigma offset     5.85    6.12
+threshold                     48.03   52.11
+clip level                    516.1   444.6
+LO at the IF output           3.44    0.68
+step at -50 dBm               195.3   168.7
+step at -75 dBm               71.5    68.0
+CPU                           251 s   241 s
+============================  ======  =======
+
+Levels are in dBm, frequencies in MHz and the rest in mV. Two mismatch
+samples at tt (``--samples 2``) gave -74.09 and -73.01 dBm in 188 and 220 s
+of CPU. The IF output noise sits near the '0' level budget's figures of
+``make zero_level`` (83.2 and 102.6 mV), which took the worst LO over the
+band where this table gives the one at the worst IF.
+
+The model's steps at -75 dBm are larger than the transistor steps of the
+detector step table above (19.2 mV at tt and 21.4 mV at ss_cold, at a 50 MHz
+IF on earlier circuits with a gate resistor of 1.9 kOhm). The agreement
+bench compares both on the present circuits.
+
+Model parameter runs that failed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's noise was first divided by its gain inside ngspice, and
+``let`` failed with 'RHS invalid', since the gain measured in the AC plot is
+out of reach once the noise plot is current. Both are now printed and
+divided in Python. The first limiter drive stopped at a gate tone of 123 mV
+(3.2 mV at the IF input), which did not reach limiting on a copy with a
+lower stage 1 gain, so the fit of its clip level ran to the edge of its
+search and the bench failed. The drive now reaches 492 mV. The runs of the
+table above were made with the first drive.
+
+Planted model fault
+~~~~~~~~~~~~~~~~~~~
+
+The fault aimed at ``sensitivity`` draws the pole capacitor across the IF
+amplifier's stage 1 outputs 44 um square in place of 4.4 um. On a patched
+copy, ``signoff sim signoff/gotif.toml model --corner X`` gave -45.17 dBm
+at tt and -45.90 dBm at ff_hot (both worst at a 50 MHz IF), against -72.57
+dBm at tt on the clean circuits, with the step at -75 dBm falling from 71.5
+to 0.63 mV at tt. A first slip, the stage 1 loads drawn 3.55 um long in
+place of 35.5 um, moved the figure only to -55.40 dBm at tt, just inside
+the limit, so it was not kept.

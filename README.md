@@ -27,14 +27,15 @@ The receiver's rows are judged on the schematics with estimated wire loads.
 The oscillator is also drawn, and its own configuration checks the drawn cell
 (DRC, LVS, extraction and `oscillator_monotonic`), but the extracted ring runs
 far below its schematic, so the receiver's benches still simulate the
-oscillator's schematic (see the pending list). The sensitivity and the '0'
-level come from an estimate until the noise and error model is built. Runs:
+oscillator's schematic (see the pending list). The sensitivity is the
+noise and error model's estimate, from block runs at each corner. Runs:
 
 - (a) `make crossings` on the circuits of commit df11f58: base runs and the crossings (crossing runs document).
 - (c) `signoff run signoff/oscillator.toml` at commit d317e0d (drawn and extracted oscillator).
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
 - (p) `.ci/run` on a clean clone of commit cb8c079 with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 4468 s of wall time.
 - (m) `make zero_level ZERO_LEVEL_JOBS=2` at commit be46769 (estimate, five corners).
+- (q) `signoff sim signoff/gotif.toml model --corner X -j 1` at tt and ss_cold on the circuits of commit b8c4804 (model estimate), with 2 mismatch samples at tt.
 - (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
 
 `signoff/pending` holds every row and budget that is not met, with its best
@@ -64,7 +65,10 @@ figure.
 | prescaler division (`prescaler_division`) | at least 700 MHz | five corners | 2003 (ss_cold), 2112 (ss_hot), and the top of the chirp (2948 to 2950 MHz) at tt, ff_cold and ff_hot | p |
 | drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c, p |
 | DRC, LVS of the drawn oscillator | clean, match | | no violation, match | c, p |
-| model sensitivity, agreement, flow, replica loop | | | not built yet | pending |
+| sensitivity for a bit error rate of 1e-3 (`sensitivity`), model estimate | at most -55 dBm | tt, ss_cold | -72.57 (tt) and -72.08 dBm (ss_cold), both worst with the IF at 50 MHz; -76.64 and -74.72 dBm at the calibrated IF of 31.4 and 36.3 MHz | q |
+| sensitivity under mismatch (`sensitivity_mismatch`), model estimate | at most -55 dBm | tt, 2 samples | -74.09 and -73.01 dBm | q |
+| stretch sensitivity (`sensitivity_stretch`), model estimate | at most -60 dBm | tt, ss_cold | as `sensitivity`, met | q |
+| agreement, flow, replica loop | | | not built yet | pending |
 
 Frequencies of the ring at words 0 and 15, and where the search ends (p):
 
@@ -128,6 +132,10 @@ ss_cold settled the threshold to within 1 mV 4.2 to 4.8 us after the supply
 ramp on three mismatch samples with 3.6 to 11.2 mV of input offset (design
 notes, acquisition mode).
 
+The host reads `data_out` once a bit, at the last rising edge of `clk` in
+the bit. The model's bit error rate and sensitivity assume this rule, equal
+numbers of '0' and '1', and 5 us bits.
+
 The word is set once, at reset, and the ring's frequency at a fixed word follows
 the supply. The drift run (`make drift`, tt process, schematic, commit 9bf5640)
 held the word found at 0 C and 1.08 V and the word found at 85 C and 1.32 V
@@ -164,6 +172,7 @@ crossings of the specified ranges, outside CI.
 | reception | command | one run stepping the word for the per-word frequencies, the search by the logic model, an operating point of the chain with both LO gates held at vdd, then the whole receiver with that word from power-up, idle to 4.5 us, a -50 dBm '1' from 4.5 to 9.5 us and a '0' from 9.5 to 14.5 us; at tt a -30 dBm pair follows, and at ss_cold and ss_hot a -55 dBm pair with the word whose IF lies nearest 50 MHz in the band, loaded at 14.5 us, each from 16.0 to 26.0 us | decoded, supply_ua, block currents, if_mhz, lo_ripple_mv, startup_ns, chain_settle_us, threshold_mv, threshold_static_mv, threshold_error_mv, step_mv; for the second pair strong_ or weak_ dbm, word, decoded, if_mhz, threshold_mv, step_mv |
 | tuning | command | power-up runs of 300 ns at words 0 and 15 (word 15 at the corners only, not for mismatch samples), one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
 | if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain in the receive and acquisition modes, with 10 mismatch samples at ss_cold and ss_hot | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg, fast_phase_margin_deg, residual_mv, loop_range_use, threshold_mv |
+| model | command | the stepping run and search; `.noise` of the mixer with one switch on and of the chain with both LO gates on, folded from both sidebands and 3LO ± IF; AC of match, mixer and IF amplifier; a stepped-tone transient of the IF chain for its limiting; a 0.7 us transient of the chain with the ring for the LO at the IF output; the detector's DC transfer and low-pass; comparator noise; offsets over seeds 101 to 110 at a corner or the sample's own under mismatch; then the model's equations | sensitivity_dbm (worst over IFs of 10 to 50 MHz on both sides of 408 MHz), worst_if_mhz, calibrated_if_mhz, calibrated_sensitivity_dbm, and each term of the '0' level |
 | zero_level | script, `make zero_level`, five corners, outside CI | `.noise` of the mixer with one switch on and of the chain, folded by hand, the detector's DC transfer, and the threshold and comparator offset over mismatch seeds 101 to 110 | each term of the '0' level budget and its margin, as an estimate |
 | logic | command, no corners | self-checking bench and reset test of the calibration logic in Icarus | failures, unknown_outputs |
 | drift | command, tt, `make drift` | word found at one temperature and supply, held at the others | LO frequency and IF per condition |

@@ -12,10 +12,10 @@ import zero_level as blocks
 from gotif import spice
 from gotif import zero_level as zl
 from gotif.logic import RF_HZ, if_hz, search
-from gotif.model import Chain, Detector, fit_clip
+from gotif.model import Chain, Detector, detector_efficiency, fit_clip
 from gotif.oscillation import frequency
 from gotif.reception import tone_amplitude
-from gotif.waveform import MeasureError
+from gotif.waveform import MeasureError, average
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSET_SEEDS = tuple(range(101, 111))
@@ -64,7 +64,7 @@ set wr_vecnames
 tran 0.2n {stop:g} 0 0.5n
 let input = v(if_p) - v(if_n)
 let output = v(out_p) - v(out_n)
-wrdata limit.dat input output
+wrdata limit.dat input output v(xdet.source)
 .endc
 .end
 """
@@ -151,7 +151,11 @@ def header_text(seed=None):
 
 
 def limiter(folder):
-    """Clip level of the IF amplifier's output, fitted to its amplitudes over a stepped tone."""
+    """IF input and output amplitudes over a stepped tone, and the detector's source level at each.
+
+    The source node feeds the post-detection low-pass, which is linear, so its mean is where
+    det settles. The first step's tone is too small to move it and serves as the idle level.
+    """
     points = [(0.0, LIMIT_LEVELS_V[0])]
     for index, level in enumerate(LIMIT_LEVELS_V):
         start = LIMIT_SETTLE + index * LIMIT_DWELL
@@ -161,12 +165,13 @@ def limiter(folder):
     deck = LIMIT.format(header=header_text(), envelope=envelope, hz=LIMIT_HZ, stop=stop)
     blocks.simulate(folder, "limit", deck, ["limit.dat"])
     wave = spice.read(folder / "limit.dat")
-    inputs, outputs = [], []
+    inputs, outputs, sources = [], [], []
     for index in range(len(LIMIT_LEVELS_V)):
         end = LIMIT_SETTLE + (index + 1) * LIMIT_DWELL
         inputs.append(tone_amplitude(wave["time"], wave["input"], LIMIT_HZ, end - LIMIT_READ, end))
         outputs.append(tone_amplitude(wave["time"], wave["output"], LIMIT_HZ, end - LIMIT_READ, end))
-    return np.array(inputs), np.array(outputs)
+        sources.append(average(wave["time"], wave["v(xdet.source)"], end - LIMIT_READ, end))
+    return np.array(inputs), np.array(outputs), np.array(sources) - sources[0]
 
 
 def lo_ripple(folder, word, vdd):
@@ -204,7 +209,6 @@ def main():
     mixer = spice.read(folder / "mixer_gain.dat")
     chain_gain = spice.read(folder / "chain_gain.dat")
     difference, transfer, lowpass_hz, detector_noise, level = blocks.detector(folder, header_text(), common_mode)
-    detector = Detector(difference, transfer, lowpass_hz, detector_noise)
 
     # offsets: three sigma over the project's seeds at a corner, a sample's own draw under mismatch
     if seed is None:
@@ -218,9 +222,11 @@ def main():
         detector_offset = comparator_offset = float("nan")
         offset, own_offset = 0.0, -offsets[0]
 
-    inputs, outputs = limiter(folder)
+    inputs, outputs, shifts = limiter(folder)
     gain_30 = float(np.interp(math.log(LIMIT_HZ), np.log(chain_gain["frequency"]), chain_gain["gain"]))
     clip = fit_clip(inputs * gain_30, outputs)
+    efficiency = detector_efficiency(outputs, shifts, Detector(difference, transfer, lowpass_hz, detector_noise), clip)
+    detector = Detector(difference, efficiency * transfer, lowpass_hz, detector_noise)
     ripple, f_lo = lo_ripple(folder, word, vdd)
 
     chain = Chain(frequency_grid, spectra, match_gain, mixer["frequency"], mixer["gate_gain"],
@@ -254,6 +260,7 @@ def main():
           else "calibrated: error floor over 1e-3", file=sys.stderr if at_calibrated is None else sys.stdout)
     print(f"match_gain_db = {20 * math.log10(match_gain):.2f}")
     print(f"clip_mv = {clip * 1e3:.1f}")
+    print(f"detector_efficiency = {efficiency:.3f}")
     print(f"lo_ripple_mv = {ripple * 1e3:.2f}")
     print(f"if_noise_mv = {terms['if_noise'] * 1e3:.2f}")
     print(f"noise_shift_mv = {terms['noise_shift'] * 1e3:.2f}")

@@ -1329,7 +1329,11 @@ and gains, and no parameter is typed in:
   the IF amplifier driven through the mixer's output resistance;
 - a 4.5 us transient of mixer, IF amplifier, detector and comparator with a
   30 MHz tone on the LO gates stepped in 14 octaves, whose IF output
-  amplitudes fit the clip level of a tanh limiter behind the AC gain;
+  amplitudes fit the clip level of a tanh limiter behind the AC gain, and
+  whose detector source levels, against the DC transfer averaged over the
+  same amplitudes, give how much of that transfer the detector keeps at
+  the IF (its efficiency, by least squares over the levels between 2 mV of
+  step and the clip level);
 - a 0.7 us transient of the chain with the ring at the calibrated word, for
   the LO at the IF output;
 - the detector's DC transfer at the IF output's common mode, its low-pass
@@ -1341,8 +1345,9 @@ and gains, and no parameter is typed in:
 
 The tone's linear IF amplitude is the generator's EMF times the match's gain
 at 408 MHz, 2/π times the mixer's static gain at the IF, and the IF
-amplifier's gain there. The detector's mean output is its DC transfer
-averaged over the tone's phase, the LO's phase and the Gaussian IF noise
+amplifier's gain there. The detector's mean output is its DC transfer,
+scaled by its efficiency at the IF, averaged over the tone's phase, the
+LO's phase and the Gaussian IF noise
 after the limiter. Its sigma after the low-pass holds the tone's beat with
 the in-phase noise at the IF (the slope of the mean against amplitude times
 twice the IF density) and the noise's beat with itself (the mean curvature),
@@ -1358,8 +1363,8 @@ bench prints the IFs concerned and fails.
 
 It is an estimate. ngspice has no periodic noise analysis, and the model
 leaves out the switches' noise while they cross, the LO harmonics beyond the
-third, the latch's own noise, the detector's frequency response at the IF
-(its transfer is static) and the noise's own limiting beyond the tanh's.
+third, the latch's own noise, the detector's frequency response other than
+its efficiency at 30 MHz, and the noise's own limiting beyond the tanh's.
 
 ``signoff sim signoff/gotif.toml model --corner X -j 1 --samples 0`` on the
 circuits of commit b8c4804 with this bench (not yet committed then) gave:
@@ -1406,7 +1411,10 @@ divided in Python. The first limiter drive stopped at a gate tone of 123 mV
 (3.2 mV at the IF input), which did not reach limiting on a copy with a
 lower stage 1 gain, so the fit of its clip level ran to the edge of its
 search and the bench failed. The drive now reaches 492 mV. The runs of the
-table above were made with the first drive.
+table above were made with the first drive and before the detector's
+efficiency was taken. A rerun at tt with both read an efficiency of 0.959
+and gave -72.25 dBm (worst at 50 MHz), steps of 187.3 and 68.5 mV at -50 and
+-75 dBm, and 276 s of CPU.
 
 Planted model fault
 ~~~~~~~~~~~~~~~~~~~

@@ -52,8 +52,8 @@ First review
        inverse to rppd), locked per corner, and the mixer and IF stages are
        biased from it.
      - ``if_gain`` runs at all five corners in ``signoff run``. The
-       noise-only detector shift beside ``sensitivity_dbm`` waits for the
-       model, which is not built yet and is listed as pending.
+       noise-only detector shift is printed beside ``sensitivity_dbm`` by
+       the ``model`` bench at every corner.
    * - DR4
      - 48 dB mid-band with 45 dB at 50 MHz leaves +6 to +12 dB at the LO, and
        a single-balanced mixer puts 35 to 70 mV of LO on its loads.
@@ -135,7 +135,8 @@ Second review
      - One RC pole between stages 3 and 4 took gain at 370 MHz from 16.4 to
        11.4 dB at tt, with mid-band gain 51.5 to 56.3 dB at the five corners.
        ``reception`` prints the LO amplitude at the detector. Adding it to the
-       model's '0' level comes with the model.
+       model's '0' level: the ``model`` bench takes the LO at the IF output
+       from a short transient with the ring and prints its shift.
      - ``if_response`` at the five corners and ``reception`` at every
        corner. With C15 of 4.4 um the gain at 370 MHz is at most 4.95 dB
        (ff_cold) and ``reception`` gave 11.8 and 12.1 mV of LO at the
@@ -323,9 +324,11 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        over the budget. The project row ``threshold_mismatch``
        holds the threshold of each of 10 samples at ss_cold and ss_hot
        against the budget's bar (run in every ``signoff run``). The rows
-       ``sensitivity`` and ``sensitivity_mismatch`` and the check of the
-       estimate against a ``trrandom`` transient come with the model and
-       are pending.
+       ``sensitivity`` and ``sensitivity_mismatch`` come from the ``model``
+       bench, which prints each term of the '0' level; run by hand at tt
+       and ss_cold (-72.57 and -72.08 dBm, and -74.09 and -73.01 dBm on
+       two mismatch samples at tt, design notes, noise and error model) and
+       in every ``signoff run``.
    * - R5.2
      - The offset loop corrected only about ±4.5 mV at the IF input against
        an input offset of several mV under mismatch. Of 10 samples of

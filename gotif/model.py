@@ -62,6 +62,21 @@ class Detector:
         return np.interp(x, self.difference, self.transfer)
 
 
+def detector_efficiency(amplitudes, shifts, detector, clip):
+    """How much of its static transfer the detector keeps at the IF, by least squares.
+
+    SHIFTS are the detector's settled level changes for sine AMPLITUDES at its input, and the
+    points below the clip level whose static prediction is at least 2 mV are used.
+    """
+    phase = (np.arange(PHASE_POINTS) + 0.5) * 2.0 * math.pi / PHASE_POINTS
+    static = np.array([np.mean(detector(amplitude * np.cos(phase))) for amplitude in amplitudes])
+    used = (np.asarray(amplitudes) < clip) & (static >= 2e-3)
+    if used.sum() < 2:
+        raise EstimateError("fewer than two tone levels fall between 2 mV of detector step and the clip level")
+    shifts = np.asarray(shifts, float)[used]
+    return float(np.sum(shifts * static[used]) / np.sum(static[used] ** 2))
+
+
 @dataclass
 class Chain:
     """The receiver from the generator to the comparator's decision, at one corner and seed.

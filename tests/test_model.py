@@ -89,3 +89,69 @@ def test_folding_from_two_sidebands_and_the_third_harmonic():
     folded = zl.folded_density(frequency, density, np.ones(1), LO_HZ, np.array([30e6]))
     expected = 2.0 * 1e-18 * ((2.0 / math.pi) ** 2 + (2.0 / (3.0 * math.pi)) ** 2)
     assert folded[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_detector_efficiency_of_a_scaled_transfer():
+    sweep = np.linspace(-1.0, 1.0, 4001)
+    detector = model.Detector(sweep, 0.5 * CURVATURE * sweep ** 2, 300e3, 0.0)
+    amplitudes = np.geomspace(0.01, 0.8, 8)
+    shifts = 0.9 * CURVATURE / 4.0 * amplitudes ** 2
+    assert model.detector_efficiency(amplitudes, shifts, detector, 1.0) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_detector_efficiency_needs_two_levels():
+    sweep = np.linspace(-1.0, 1.0, 4001)
+    detector = model.Detector(sweep, 0.5 * CURVATURE * sweep ** 2, 300e3, 0.0)
+    with pytest.raises(zl.EstimateError):
+        model.detector_efficiency([0.01, 0.02], [1e-4, 4e-4], detector, 1.0)
+
+
+def bench_module(name):
+    import importlib
+    import sys
+    from pathlib import Path
+    benches = str(Path(__file__).resolve().parents[1] / "benches")
+    if benches not in sys.path:
+        sys.path.insert(0, benches)
+    return importlib.import_module(name)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "comparator_gain = 12.5\ncomparator_gain = 12.5\n",
+    "comparator_gain = -999\n",
+    "comparator_gain = nan\n",
+])
+def test_missing_repeated_or_sentinel_figure_fails(log):
+    blocks = bench_module("zero_level")
+    with pytest.raises(zl.EstimateError):
+        blocks.figure(log, "comparator_gain")
+
+
+def test_figure_of_a_log():
+    blocks = bench_module("zero_level")
+    assert blocks.figure("note\ncomparator_gain = 12.5\n", "comparator_gain") == 12.5
+
+
+def test_mismatch_header_for_offset_seeds(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n"
+                      ".lib /kit/cornerDIO.lib dio_tt\n.option seed=1 method=gear\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    bench = bench_module("model")
+    text = bench.header_text(104)
+    assert "cornerMOSlv.lib mos_tt_mismatch\n" in text
+    assert "cornerRES.lib res_typ_mismatch\n" in text
+    assert "cornerDIO.lib dio_tt\n" in text
+    assert "seed=104 " in text
+    assert "mos_tt_mismatch" not in bench.header_text(None)
+
+
+def test_header_without_a_seed_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(zl.EstimateError):
+        bench_module("model").header_text(104)

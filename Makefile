@@ -74,3 +74,9 @@ zero_level: netlist
 		echo "== zero level, $$corner"; \
 		PYTHONPATH=$(CURDIR) python3 benches/zero_level.py --corner $$corner --jobs $(ZERO_LEVEL_JOBS) || exit 1; \
 	done
+
+NOISE_CHECK_JOBS ?= 3
+
+.PHONY: noise_check
+noise_check: netlist
+	PYTHONPATH=$(CURDIR) python3 benches/noise_check.py --jobs $(NOISE_CHECK_JOBS)

@@ -290,20 +290,17 @@ def sizes(folder, corner):
 
 
 def left_out(folder, lo_hz, spectrum, frequency):
-    """Share of the estimate's IF noise power from the sources the transient leaves out."""
+    """Share of the estimate's IF noise power from the bias lines and the bleed's mirror, which the transient leaves out."""
     output_raw = zl.read_raw(folder / "mixer_output_noise.raw")
     mixer_frequency = output_raw["frequency"]
     output = zl.device_densities(output_raw)
     gain = spice.read(folder / "mixer_gain.dat")
-    chain = zl.device_densities(zl.read_raw(folder / "chain_noise.raw"))
     if_gain = spice.read(folder / "chain_gain.dat")["gain"]
     static_gain = np.interp(np.log(mixer_frequency), np.log(gain["frequency"]), gain["gate_gain"])
     gate_gain = np.interp(np.log(frequency), np.log(gain["frequency"]), gain["gate_gain"])
     filtered = estimate.group_sum(output, estimate.FILTERED) / static_gain ** 2
     folded = zl.folded_density(mixer_frequency, filtered, gate_gain, lo_hz, np.maximum(frequency, mixer_frequency[0]))
-    drive = sum(chain[name] for name in chain if name.startswith(estimate.DRIVE))
-    out = if_gain ** 2 * folded + (drive if np.ndim(drive) else 0.0)
-    return zl.integrate(frequency, out) / zl.integrate(frequency, spectrum)
+    return zl.integrate(frequency, if_gain ** 2 * folded) / zl.integrate(frequency, spectrum)
 
 
 def ring_deck(corner, seed, sigmas):

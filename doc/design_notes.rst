@@ -1310,3 +1310,106 @@ differ from those of the same seeds on commit 9ac185e. ``signoff sim signoff/got
 gave IF gains of 48.0 (ff_hot) to 53.7 dB (ss_cold) over every sample,
 thresholds of 40.2 (ff_hot) to 54.5 mV, phase margins of 73.4 to 90.5 degrees
 and at most 0.39 of the loop's range in use.
+
+Seeded-noise check of the '0' level
+-----------------------------------
+
+The noise-only shift and sigma0 of the '0' level budget come from static
+``.noise`` runs folded by hand, because ngspice has no periodic noise
+analysis and its devices make no noise in a transient. ``make noise_check``
+(``benches/noise_check.py``, tt, nominal, no mismatch, outside CI) checks
+them once against a transient of the chain with the ring running, in which
+seeded sources sized from the same ``.noise`` runs stand for the noise.
+
+The chain is that of the top level without the prescaler, whose clock input
+is one kit buffer as in the tuning bench: bias, oscillator at word 7, mixer,
+IF amplifier in receive mode, detector and the strobed comparator as its
+load, with the top level's decoupling and wire estimates. It is powered up
+from 0 as in the reception bench (100 ns supply ramp, gear, 50 ps maximum
+step, default ``reltol``) and runs to 10 us with no tone at the generator.
+Each source is a ``trrandom`` Gaussian value held for 200 ps and seeded by
+``.option seed``. A held value of sigma s has a one-sided density of
+2 s² T sinc²(f T) for a hold T, so the sources are white to within 0.98 of
+their power at the LO sidebands and 0.80 at 3LO + IF (1274 MHz). ngspice
+keeps the first ``.option seed`` it reads, so the script replaces the seed
+of the estimate's header rather than adding one. A current source with
+``trrandom`` holds its first value for the whole run in this ngspice, so
+each noise current is a transconductance of 1 uS driven by a held voltage.
+A trial deck at the start of every run checks that one seed repeats, that
+another seed differs, and that both kinds of source give their sigma within
+10%.
+
+=====================  ==================================  ================================================  ==============
+source                 where                               stands for                                        density
+=====================  ==================================  ================================================  ==============
+generator              in series with the match input      the 50 Ohm generator and the board parts' ESR,    0.993 nV/√Hz
+                                                           referred from the gate at 408 MHz
+gate resistor          current across XR1                  XR1, from its noise at the gate at 408 MHz        1.75 pA/√Hz
+tail                   current from the switches' tail     transconductor, bleed, its resistor and the       3.36 pA/√Hz
+                       to ground                           switches, one switch on, at 30 MHz
+mixer output           current across if_p and if_n       mixer loads and IF amplifier, from the chain      2.04 pA/√Hz
+                                                           with both LO gates on
+=====================  ==================================  ================================================  ==============
+
+The generator's 4kTR alone is 0.910 nV/√Hz (0.913 from ``.noise``). The
+transconductor makes 0.78 of the tail's noise. The mixer-output current is
+white and carries the same integrated IF output noise as the estimate's
+rest of the chain (47.5 mV rms), with an integral of the squared density
+1.15 times the estimate's, since the IF amplifier's later stages are
+referred to its input. In the estimate at an LO of 378 MHz these four
+groups make 15.0% (match), 3.5% (gate resistor), 47.5% (tail) and 34.0%
+of the IF noise power. Left out are the bias lines and the bleed's mirror
+(5e-5 of that power), the detector's and comparator's own noise
+(0.093 mV rms at det - ref by the estimate), the switches' noise while they
+cross, and any jitter of the ring, whose devices are silent.
+
+The record is det - ref averaged over each 62.5 ns clock period from 3 to
+10 us. Two runs carry the sources (seeds 11 and 12), and a third holds the
+same sources at zero sigma (seed 1), so that its steps and breakpoints are
+those of the noisy runs. The shift is the mean of each noisy record less the
+quiet one, which takes out the last of the settling and the clock's ripple,
+and sigma0 is the standard deviation of those differences, less in quadrature
+the quiet record's own spread about a quadratic fit. Behind the 292.6 kHz
+low-pass one independent sample comes every two time constants (1.09 us).
+
+``make noise_check`` at commit c29a8c9 (tt, word 7, LO 377.12 MHz, IF
+30.88 MHz), against the estimate's spectrum at an LO of 378 MHz:
+
+==============================  =============  ========  =====
+figure                          transient      estimate  ratio
+==============================  =============  ========  =====
+noise-only shift                13.76 ± 0.37   12.13     1.13
+sigma after the low-pass        1.311 ± 20%    1.333     0.98
+IF output, rms, noisy           97.8, 101.9    81.4
+IF output, rms, quiet           40.7
+threshold, quiet                44.50          48.03
+==============================  =============  ========  =====
+
+All figures are in mV. The transient holds 12.9 independent samples (14 us
+of record), so its sigma0 is known to about 20% and its shift to 0.37 mV
+(one sigma). The shift over the first and second halves of the record was
+13.25 and 14.28 mV. The quiet record's spread was 0.10 mV. At its worst LO
+(418 MHz) the estimate gives 12.59 and 1.401 mV, the figures of the budget.
+The three ring runs took 2029, 1998 and 1968 s, and the whole target
+5912 s of CPU. That is about 200 s per simulated microsecond, where scratch
+runs of the first 0.4 us took 102 s per microsecond without the sources,
+because every breakpoint of the held values cuts the step.
+
+The estimate's sigma0 holds within the transient's 20%. The transient's
+shift is 13% above the estimate's, about four times its own standard
+error, so the estimate's shift is somewhat optimistic at tt; the 1.6 mV
+difference is well inside the budget's 20.3 mV margin at tt. The noisy IF
+output, less the quiet run's numerical content in power, is 91 mV rms
+against the estimate's 81.4 mV, a power ratio of 1.25, and the detector
+compresses at that level, which fits a shift ratio below the power ratio.
+The breakpoints of the held sources doubled the numerical content at the IF
+output (40.7 mV rms against about 20 mV in the reception bench) and moved
+the quiet threshold to 44.50 mV, 3.5 mV under the static 48.03 mV. The
+subtraction takes that out only if the numerical and the seeded noise add
+in power, which these runs do not show. A run with a 100 ps hold would
+also test the droop's part, but cost 2.1 times the CPU of the chain without
+sources in the same scratch runs, against 1.55 times for 200 ps, and was not
+run. The printed ``left_out_share`` of
+that commit (0.0130) is the LO drive resistors of the chain deck, which the
+estimate does not count; the script now prints the bias lines' and mirror's
+5e-5.

@@ -36,6 +36,7 @@ level come from an estimate until the noise and error model is built. Runs:
 - (p) `.ci/run` on a clean clone of commit cb8c079 with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 4468 s of wall time.
 - (m) `make zero_level ZERO_LEVEL_JOBS=2` at commit be46769 (estimate, five corners).
 - (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
+- (q) `make noise_check` at commit c29a8c9 (tt, transient with seeded noise against the '0' level estimate, design notes).
 
 `signoff/pending` holds every row and budget that is not met, with its best
 figure.
@@ -165,6 +166,7 @@ crossings of the specified ranges, outside CI.
 | tuning | command | power-up runs of 300 ns at words 0 and 15 (word 15 at the corners only, not for mismatch samples), one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
 | if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain in the receive and acquisition modes, with 10 mismatch samples at ss_cold and ss_hot | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg, fast_phase_margin_deg, residual_mv, loop_range_use, threshold_mv |
 | zero_level | script, `make zero_level`, five corners, outside CI | `.noise` of the mixer with one switch on and of the chain, folded by hand, the detector's DC transfer, and the threshold and comparator offset over mismatch seeds 101 to 110 | each term of the '0' level budget and its margin, as an estimate |
+| noise_check | script, `make noise_check`, tt, outside CI | the chain with the ring running at word 7 from power-up to 10 us, with seeded `trrandom` sources sized from the `.noise` runs of zero_level (seeds 11 and 12) and with them at zero | noise-only shift and sigma0 of det - ref from the transient beside the estimate's, and their ratios |
 | logic | command, no corners | self-checking bench and reset test of the calibration logic in Icarus | failures, unknown_outputs |
 | drift | command, tt, `make drift` | word found at one temperature and supply, held at the others | LO frequency and IF per condition |
 

@@ -201,7 +201,7 @@ def header(corner, seed):
     if text.count(SEED_OPTION) != 1:
         raise zl.EstimateError("the estimate's header no longer holds its seed option")
     # ngspice keeps the first seed it reads, so the option is replaced rather than repeated;
-    # the default reltol of the reception bench sets the same numerical noise as there
+    # reltol is left at its default, as in the reception bench
     return text.replace(SEED_OPTION, f".option seed={seed} method=gear")
 
 

@@ -106,6 +106,8 @@ to eight simulations sharing the 8 cores:
 | tuning | 107 | 88 | 90 | 128 | 123 |
 | tuning, each mismatch sample | | 70 to 93 | 70 to 93 | | |
 | prescaler | 19 | 18 | 17 | 19 | 17 |
+| model, by hand (q), one run at a time beside other work | 276 | 241 | | | |
+| model, each mismatch sample, by hand (q) | 188 to 220 | | | | |
 
 The runs of the project rows `decode_strong` and `decode_weak` are second
 pairs inside the `reception` runs, so they start with the locked rows' runs

@@ -1,0 +1,208 @@
+import os
+import resource
+import sys
+from pathlib import Path
+
+import reception
+import tuning
+from gotif import spice
+from gotif.agreement import staircase, step_error_db
+from gotif.logic import RF_HZ, if_hz, search
+from gotif.oscillation import frequency, startup_time
+from gotif.reception import emf_amplitude
+from gotif.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+BITS = 4
+CLOCK_PERIOD = reception.CLOCK_PERIOD
+EDGE = 20e-9
+HIGH_DBM = -50.0
+# No level from -78 to -70 dBm is in the detector's square law at tt, ss_cold or ss_hot: 3 dB
+# more raised the step only 1.56 to 1.73 times from -78 dBm. -78 dBm is the least compressed,
+# and its step of 24 to 40 mV stands far clear of the 1 mV that the numerical content leaves.
+LOW_DBM = -78.0
+
+# The chain starts from its operating point, but the ring's first edges drive the IF output to
+# its limits for about 20 ns and kick det - ref by 5 to 6 mV, which the post-detection low-pass
+# sheds with its 0.55 us time constant, so the threshold is read after 1.5 us. Each tone then
+# holds 2.5 us, 4.5 time constants, and its step is read over the last four clock periods.
+IDLE_END = 1.5e-6
+DWELL = 2.5e-6
+THRESHOLD_TOLERANCE = 1e-3
+STEP_SHARE = 0.01
+STEP_FLOOR = 0.2e-3
+STARTUP_STOP = 0.3e-6
+STARTUP_TAIL = 100e-9
+
+DECK = """* agreement, {title}
+.include "{header}"
+.include "{netlist}"
+.include "{cells}"
+.include "{root}/benches/rf_match.spice"
+
+* supply, reference and clock
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 0.5
+iref vdd iref {{iref}}
+vclock clock_source 0 pulse(0 {{vdd}} 50n 1n 1n 30.25n 62.5n)
+rclock clock_source clk 50
+
+* word and prescaler enable from the logic's output cells
+{word_cells}
+xenable enable 0 vdd 0 sg13g2_buf_1
+
+* rf generator behind 50 ohm, envelope in volts of emf
+venvelope envelope 0 pwl({envelope})
+brf rf_emf 0 v = v(envelope) * sin(2*3.141592653589793*{rf:g}*time)
+xmatch rf_emf rf_in 0 rf_match
+
+* receive chain as the top level wires it
+* The prescaler is stopped while receiving, so one kit cell stands in for its clock input, as
+* in the tuning bench, and its 42 devices stay out of the run.
+xbias iref vbn vbp vdd 0 bias
+xosc word0 word1 word2 word3 lo_p lo_n lo_ck vbn vbp vdd 0 oscillator
+xprescaler prescaler lo_ck vdd 0 sg13g2_buf_1
+xmix rf_in lo_p lo_n if_p if_n vbn vbp vdd 0 mixer
+xif if_p if_n out_p out_n out_p out_n vbn vbp enable vdd 0 if_amplifier
+xdet out_p out_n det ref vbn vbp vdd 0 envelope_detector
+xcmp det ref clk data_out vbn vbp vdd 0 comparator
+xdata data_cell data_out vdd 0 sg13g2_buf_1
+
+* decoupling as in the top level
+xdecap_osc1 vdd 0 cap_cmim w=40u l=40u m=1
+xdecap_osc2 vdd 0 cap_cmim w=40u l=40u m=1
+xdecap_mix vdd 0 cap_cmim w=40u l=40u m=1
+xdecap_if vdd 0 cap_cmim w=40u l=40u m=1
+
+* wire estimates as in the top level
+cw_lo_p lo_p 0 8f
+cw_lo_n lo_n 0 8f
+cw_lo_ck lo_ck 0 5f
+cw_enable enable 0 5f
+cw_if_p if_p 0 5f
+cw_if_n if_n 0 5f
+cw_out_p out_p 0 5f
+cw_out_n out_n 0 5f
+cw_det det 0 3f
+cw_ref ref 0 3f
+cw_vbn vbn 0 20f
+cw_vbp vbp 0 20f
+cw_rf rf_in 0 10f
+cw_prescaler prescaler 0 2f
+cw_data_cell data_cell 0 2f
+{word_wires}
+
+* The operating point is solved with both LO gates held at vdd, where the switch pair shares
+* its tail as it does on average while the ring runs, so the offset loop and the low-pass start
+* near their settled state. Stage 1 of the ring is held apart, so that the ring starts at once
+* when every hold is released at time zero rather than sitting on its metastable point.
+.ic v(lo_p)={vdd:g} v(lo_n)={vdd:g} v(xosc.rp1)={vdd:g} v(xosc.rn1)=0
+
+.save {vectors}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 50p {stop:g} 0 50p
+wrdata {name}.dat {vectors}
+.endc
+.end
+"""
+
+
+def tone_ends(count):
+    return [IDLE_END + (index + 1) * DWELL for index in range(count)]
+
+
+def envelope(levels):
+    """PWL points of the staircase: idle, then each level in dBm for DWELL, as volts of emf."""
+    points = [(0.0, 0.0), (IDLE_END, 0.0)]
+    for dbm, stop in zip(levels, tone_ends(len(levels))):
+        points += [(points[-1][0] + EDGE, emf_amplitude(dbm)), (stop, emf_amplitude(dbm))]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def chain_deck(word, levels, vdd, name="agreement_chain", vectors="v(lo_ck) v(det) v(ref)"):
+    word_cells = "\n".join(f"xword{bit} word{bit} {'vdd' if word >> bit & 1 else 0} vdd 0 sg13g2_buf_1"
+                           for bit in range(BITS))
+    word_wires = "\n".join(f"cw_word{bit} word{bit} 0 5f" for bit in range(BITS))
+    title = f"word {word}, tones at " + ", ".join(f"{dbm:g}" for dbm in levels) + " dbm"
+    return DECK.format(
+        title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        cells=tuning.STANDARD_CELLS, root=ROOT, word_cells=word_cells, word_wires=word_wires,
+        envelope=envelope(levels), rf=RF_HZ, vdd=vdd, vectors=vectors, name=name,
+        stop=tone_ends(len(levels))[-1] + 10e-9)
+
+
+def transistor_levels(folder, word, levels, vdd):
+    """LO frequency, start-up, threshold, steps and settling times of one staircase run."""
+    spice.run(chain_deck(word, levels, vdd), folder, "agreement_chain", ["agreement_chain.dat"])
+    wave = spice.read(folder / "agreement_chain.dat")
+    time, lo = wave["time"], wave["v(lo_ck)"]
+    ends = tone_ends(len(levels))
+    f_lo = frequency(time, lo, STARTUP_STOP, ends[-1], vdd / 2)
+    startup = startup_time(time, lo, STARTUP_STOP, tail=STARTUP_TAIL)
+    threshold, settled, steps, step_settled = staircase(
+        time, wave["v(det)"], wave["v(ref)"], IDLE_END, ends, CLOCK_PERIOD,
+        THRESHOLD_TOLERANCE, STEP_SHARE, STEP_FLOOR)
+    return f_lo, startup, threshold, settled, steps, step_settled
+
+
+def model_levels(folder, f_lo, levels):
+    """Threshold and steps of the noise and error model at this corner, in volts.
+
+    This is the one place where the model enters, and without it the bench fails. The model
+    runs its own block decks in a folder of its own.
+    """
+    try:
+        import model
+    except ModuleNotFoundError as error:
+        raise MeasureError("the noise and error model (benches/model.py) is not there to compare against") from error
+    chain = model.measure(folder / "model")
+    return chain.threshold_v, [chain.step_v(dbm, f_lo) for dbm in levels]
+
+
+def print_cpu():
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}", flush=True)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels = (LOW_DBM, HIGH_DBM)
+
+    word = search(tuning.word_frequencies(folder))
+    try:
+        f_lo, startup, threshold, settled, steps, step_settled = transistor_levels(folder, word, levels, vdd)
+    except MeasureError as error:
+        sys.exit(f"agreement: {error}")
+
+    print(f"word = {word}")
+    print(f"f_lo_mhz = {f_lo / 1e6:.3f}")
+    print(f"if_mhz = {if_hz(f_lo) / 1e6:.3f}")
+    print(f"startup_ns = {startup * 1e9:.2f}")
+    print(f"chain_settle_us = {settled * 1e6:.3f}")
+    print(f"threshold_mv = {threshold * 1e3:.2f}")
+    print(f"low_dbm = {LOW_DBM:g}")
+    print(f"step_low_mv = {steps[0] * 1e3:.3f}")
+    print(f"step_low_settle_us = {step_settled[0] * 1e6:.3f}")
+    print(f"step_high_mv = {steps[1] * 1e3:.2f}")
+    print(f"step_high_settle_us = {step_settled[1] * 1e6:.3f}")
+    sys.stdout.flush()
+
+    try:
+        model_threshold, model_steps = model_levels(folder, f_lo, levels)
+        errors = [step_error_db(float(transistor), float(modelled)) for transistor, modelled in zip(steps, model_steps)]
+    except MeasureError as error:
+        print_cpu()
+        sys.exit(f"agreement: {error}")
+    print(f"model_threshold_mv = {model_threshold * 1e3:.2f}")
+    print(f"model_step_low_mv = {model_steps[0] * 1e3:.3f}")
+    print(f"model_step_high_mv = {model_steps[1] * 1e3:.2f}")
+    print(f"step_error_db = {max(errors):.3f}")
+    print_cpu()
+
+
+if __name__ == "__main__":
+    main()

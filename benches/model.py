@@ -195,13 +195,18 @@ def comparator_noise(folder, level):
     return blocks.figure(log, "comparator_output_noise_v") / blocks.figure(log, "comparator_gain")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def measure(folder, frequencies=None):
+    """The model's chain at this corner and seed, from block runs in FOLDER.
+
+    FREQUENCIES, the LO at each word, come from a stepping run of its own unless given.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     seed = os.environ.get("SIGNOFF_SEED") or None
 
     # calibrated word by the logic model on the stepping run
-    frequencies = tuning.word_frequencies(folder)
+    if frequencies is None:
+        frequencies = tuning.word_frequencies(folder)
     word = search(frequencies)
 
     # IF noise, gains and static threshold
@@ -232,6 +237,21 @@ def main():
     chain = Chain(frequency_grid, spectra, match_gain, mixer["frequency"], mixer["gate_gain"],
                   chain_gain["frequency"], chain_gain["gain"], clip, ripple, detector, threshold, offset,
                   own_offset, comparator_noise(folder, level))
+
+    figures = {"word": word, "f_lo": f_lo, "efficiency": efficiency, "lowpass_hz": lowpass_hz,
+               "detector_offset": detector_offset, "comparator_offset": comparator_offset}
+    return chain, figures
+
+
+def main():
+    chain, figures = measure(Path(os.environ["SIGNOFF_DIR"]))
+    seed = os.environ.get("SIGNOFF_SEED") or None
+    spectra, f_lo, word = chain.noise, figures["f_lo"], figures["word"]
+    threshold, clip, ripple = chain.threshold_v, chain.clip_v, chain.lo_ripple_v
+    efficiency, lowpass_hz = figures["efficiency"], figures["lowpass_hz"]
+    detector_offset, comparator_offset = figures["detector_offset"], figures["comparator_offset"]
+    own_offset = chain.comparator_offset_v
+    match_gain = chain.match_gain
 
     results = {lo_hz: chain.sensitivity(lo_hz) for lo_hz in sorted(spectra)}
     if any(value is None for value in results.values()):

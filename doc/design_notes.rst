@@ -1310,3 +1310,72 @@ differ from those of the same seeds on commit 9ac185e. ``signoff sim signoff/got
 gave IF gains of 48.0 (ff_hot) to 53.7 dB (ss_cold) over every sample,
 thresholds of 40.2 (ff_hot) to 54.5 mV, phase margins of 73.4 to 90.5 degrees
 and at most 0.39 of the loop's range in use.
+
+Agreement bench and its low level
+---------------------------------
+
+The agreement bench runs the receive chain with the ring running (bias,
+oscillator, mixer, IF amplifier, detector and the comparator as its clocked
+load, wired and loaded as in the top level, with one kit cell in place of the
+stopped prescaler's clock input) through the match. A run from a supply ramp
+would spend about 4 us of its CPU on the chain's settling, so the run starts
+from the operating point instead, solved with both LO gates held at vdd (the
+operating point of the static threshold) and with stage 1 of the ring held
+apart. Every hold is released at time zero and the ring swings fully within
+2 ns. Its first edges put all of the tail current on one side of the mixer,
+so the IF output sits at 400 to 550 mV for about 20 ns and det - ref rises by
+about 6 mV (from -48.03 to -42.0 mV at tt), which the post-detection low-pass
+then sheds. A first idle of 1 us was still 0.8 mV from its final level at
+ss_cold, so the threshold is read at 1.5 us.
+
+The low level was chosen from a staircase in one run, a scratch copy of the
+bench's deck (commit 7c9f75f) with 1.5 us of idle and 2.5 us at each level,
+at the word of the search. Steps are det - ref over the last four clock
+periods of each level less its value at the end of the idle, in mV, with the
+ratio to the step 3 dB lower (2 in square law) in brackets:
+
+=======  ======  =============  =============  =============  ======  =====  ========
+corner   IF      -78 dBm        -75 dBm        -72 dBm        -70     -50    idle IF
+=======  ======  =============  =============  =============  ======  =====  ========
+tt       31.6    40.4           63.4 (1.57)    90.6 (1.43)    110.7   173.0  19.6
+ss_cold  36.7    37.6           58.8 (1.56)    81.0 (1.38)    95.8    141.8  12.5
+ss_hot   25.8    24.2           41.8 (1.73)    66.5 (1.59)    86.7    189.5  7.9
+=======  ======  =============  =============  =============  ======  =====  ========
+
+The IF column is in MHz, and the last column is the rms of the differential
+IF output while idle (numerical content, in mV). At -78 dBm the IF output
+already carries 131 to 168 mV rms of signal, so the detector is past its
+square law at every level from -78 to -70 dBm. -78 dBm is the least
+compressed of them, and its step is 24 to 40 times the 1 mV or so that the
+numerical content leaves on det - ref, so the bench takes -78 dBm as its low
+level. The runs took 1898, 1685 and 1601 s of CPU for 13.5 us, about
+120 to 140 s per simulated microsecond with three runs sharing the machine.
+
+A second staircase at ss_cold (same deck, -84, -81 and -78 dBm) gave steps
+of 12.7, 24.4 and 39.5 mV, with ratios of 1.91 and 1.62, so the detector
+keeps its square law only up to about -81 dBm there, below the range of
+-78 to -70 dBm that the bench was asked to choose from. Its -78 dBm step,
+reached from -81 dBm, read 39.5 mV against 37.6 mV reached from the idle
+in the first run. Both were still rising by 0.16 to 0.22 mV over their last
+0.25 us, so 2.5 us leaves the step within about 5% (0.4 dB) of its final
+value, not 1%; the offset loop's slow response to the rectified signal in
+the IF stages is the likely tail and has not been measured.
+
+``signoff sim signoff/gotif.toml agreement --corner tt,ss_cold -j 2
+--samples 0`` at commit 7c9f75f, with two other simulations sharing the
+machine, exited with an error at both corners because the model is not
+there, as it must, after these transistor figures:
+
+=======  ====  =======  ==========  =========  =======  =======  ======
+corner   word  IF       threshold   settled    -78 dBm  -50 dBm  CPU
+=======  ====  =======  ==========  =========  =======  =======  ======
+tt       7     31.57    46.73       0.77 us    40.41    172.00   946 s
+ss_cold  1     36.71    51.05       0.79 us    37.59    140.81   815 s
+=======  ====  =======  ==========  =========  =======  =======  ======
+
+IF in MHz, threshold and steps in mV. The ring reached 80% of its swing
+within 2.7 ns, and each step stayed within 1% of its rise, or 0.2 mV, of
+its level over the last four clock periods from 2.0 to 2.2 us after its
+tone began. The CPU holds the stepping run for the word (about 100 s) and
+the 6.5 us of the chain, about 130 s per simulated microsecond, against the
+8 minutes that the CPU budget gives the bench at each corner.

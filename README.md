@@ -37,6 +37,7 @@ noise and error model's estimate, from block runs at each corner. Runs:
 - (m) `make zero_level ZERO_LEVEL_JOBS=2` at commit be46769 (estimate, five corners).
 - (q) `signoff sim signoff/gotif.toml model --corner X -j 1` at tt and ss_cold on the circuits of commit b8c4804 (model estimate), with 2 mismatch samples at tt.
 - (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
+- (s) the agreement bench's transistor run at ss_cold at commit 7c9f75f, with the model's block runs of commit 26cc120 at the same corner and LO (by hand).
 - (r) `make noise_check` at commit c29a8c9 (tt, transient with seeded noise against the '0' level estimate, design notes).
 
 `signoff/pending` holds every row and budget that is not met, with its best
@@ -69,7 +70,8 @@ figure.
 | sensitivity for a bit error rate of 1e-3 (`sensitivity`), model estimate | at most -55 dBm | tt, ss_cold | -72.57 (tt) and -72.08 dBm (ss_cold), both worst with the IF at 50 MHz; -76.64 and -74.72 dBm at the calibrated IF of 31.4 and 36.3 MHz | q |
 | sensitivity under mismatch (`sensitivity_mismatch`), model estimate | at most -55 dBm | tt, 2 samples | -74.09 and -73.01 dBm | q |
 | stretch sensitivity (`sensitivity_stretch`), model estimate | at most -60 dBm | tt, ss_cold | as `sensitivity`, met | q |
-| agreement, flow, replica loop | | | not built yet | pending |
+| model against transistors on the detector step (`model_agreement`) | at most 2 dB | ss_cold | 1.45 dB (transistors 37.59 and 140.81 mV at -78 and -50 dBm, model 44.45 and 162.65 mV) | s |
+| flow, replica loop | | | not built yet | pending |
 
 Frequencies of the ring at words 0 and 15, and where the search ends (p):
 
@@ -176,6 +178,7 @@ crossings of the specified ranges, outside CI.
 | tuning | command | power-up runs of 300 ns at words 0 and 15 (word 15 at the corners only, not for mismatch samples), one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
 | if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain in the receive and acquisition modes, with 10 mismatch samples at ss_cold and ss_hot | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg, fast_phase_margin_deg, residual_mv, loop_range_use, threshold_mv |
 | model | command | the stepping run and search; `.noise` of the mixer with one switch on and of the chain with both LO gates on, folded from both sidebands and 3LO ± IF; AC of match, mixer and IF amplifier; a stepped-tone transient of the IF chain for its limiting; a 0.7 us transient of the chain with the ring for the LO at the IF output; the detector's DC transfer and low-pass; comparator noise; offsets over seeds 101 to 110 at a corner or the sample's own under mismatch; then the model's equations | sensitivity_dbm (worst over IFs of 10 to 50 MHz on both sides of 408 MHz), worst_if_mhz, calibrated_if_mhz, calibrated_sensitivity_dbm, and each term of the '0' level |
+| agreement | command | the stepping run and search, then the chain with the ring at that word from its operating point (LO gates and ring stage 1 held by `.ic` and released at 0), idle to 1.5 us, -78 dBm to 4.0 us and -50 dBm to 6.5 us at 408 MHz through the match; the model's block runs at the same corner beside it | threshold_mv (ring running), step_low_mv, step_high_mv, their settling times, model_threshold_mv, model_step_low_mv, model_step_high_mv, step_error_db (the larger of the two step errors in dB) |
 | zero_level | script, `make zero_level`, five corners, outside CI | `.noise` of the mixer with one switch on and of the chain, folded by hand, the detector's DC transfer, and the threshold and comparator offset over mismatch seeds 101 to 110 | each term of the '0' level budget and its margin, as an estimate |
 | noise_check | script, `make noise_check`, tt, outside CI | the chain with the ring running at word 7 from power-up to 10 us, with seeded `trrandom` sources sized from the `.noise` runs of zero_level (seeds 11 and 12) and with them at zero | noise-only shift and sigma0 of det - ref from the transient beside the estimate's, and their ratios |
 | logic | command, no corners | self-checking bench and reset test of the calibration logic in Icarus | failures, unknown_outputs |

@@ -30,6 +30,7 @@ SECTIONS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
 
 LIMIT = """* model, IF amplifier amplitude against a stepped tone at {hz:g} Hz
 {header}
+.option reltol=1e-4
 vdd vdd 0 {{vdd}}
 iref vdd iref {{iref}}
 xbias iref vbn vbp vdd 0 bias

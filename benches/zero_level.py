@@ -173,6 +173,7 @@ wrdata detector_sweep.dat difference
 
 OFFSET = """* zero level, detector threshold under mismatch
 {header}
+.option reltol=1e-4
 vdd vdd 0 {{vdd}}
 iref vdd iref {{iref}}
 xbias iref vbn vbp vdd 0 bias
@@ -193,6 +194,7 @@ echo "threshold_mv = $&threshold_mv"
 
 COMPARATOR = """* zero level, comparator offset from a slow ramp
 {header}
+.option reltol=1e-4
 vdd vdd 0 {{vdd}}
 iref vdd iref {{iref}}
 xbias iref vbn vbp vdd 0 bias

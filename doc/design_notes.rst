@@ -1410,11 +1410,42 @@ out of reach once the noise plot is current. Both are now printed and
 divided in Python. The first limiter drive stopped at a gate tone of 123 mV
 (3.2 mV at the IF input), which did not reach limiting on a copy with a
 lower stage 1 gain, so the fit of its clip level ran to the edge of its
-search and the bench failed. The drive now reaches 492 mV. The runs of the
+search and the bench failed. The drive now reaches 492 mV. At ff_cold the
+comparator's ramp on offset seed 105 stopped with a time step too small
+(node iref, at 2.55 us), because the sign-off header sets ``method=gear``
+alone where the '0' level estimate's own header had ``reltol=1e-4`` too. The
+offset, comparator and limiter decks now set ``reltol=1e-4`` themselves, and
+the same deck then ran to its end. The runs of the
 table above were made with the first drive and before the detector's
 efficiency was taken. A rerun at tt with both read an efficiency of 0.959
 and gave -72.25 dBm (worst at 50 MHz), steps of 187.3 and 68.5 mV at -50 and
 -75 dBm, and 276 s of CPU.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector steps of the ring-running chain at the calibrated word
+(staircases of the agreement bench's deck run by hand at commit 7c9f75f
+from -78 to -70 dBm and at -50 dBm, 2.5 us a level) against the model's
+steps (``model`` by hand with the detector's efficiency, commits 69e4299 and
+26cc120; the -50 dBm transistor step at ff_hot is that of ``reception`` in
+the clean-clone CI of commit cb8c079), in mV:
+
+=======  ======  ==========  ==========  ==========  ==========
+corner   IF      -78, trans  -78, model  -50, trans  -50, model
+=======  ======  ==========  ==========  ==========  ==========
+tt       31.6    40.4                    173.0       187.3
+ss_cold  36.7    37.6        44.4        141.8       162.7
+ss_hot   25.3    24.2                    189.5       192.7
+ff_hot   36.4                            194.2       210.7
+=======  ======  ==========  ==========  ==========  ==========
+
+At -75 dBm the transistors gave 63.4, 58.8 and 41.8 mV at tt, ss_cold and
+ss_hot, and the model 68.5 (tt) and 46.0 mV (ss_hot). The model reads high
+by 0.03 to 1.45 dB, most at ss_cold and at -78 dBm. Its conversion gain of
+2/π times the static gain assumes a square LO, and the ring's edges are
+slowest at ss_cold. The agreement bench at every corner in CI gives the
+figures of record.
 
 Planted model fault
 ~~~~~~~~~~~~~~~~~~~

@@ -35,7 +35,7 @@ noise and error model's estimate, from block runs at each corner. Runs:
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
 - (p) `.ci/run` on a clean clone of commit cb8c079 with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 4468 s of wall time.
 - (m) `make zero_level ZERO_LEVEL_JOBS=2` at commit be46769 (estimate, five corners).
-- (q) `signoff sim signoff/gotif.toml model --corner X -j 1` at tt and ss_cold on the circuits of commit b8c4804 (model estimate), with 2 mismatch samples at tt.
+- (q) `signoff sim signoff/gotif.toml model --corner X -j 1` by hand (model estimate): tt at commit 69e4299, ss_hot and ff_hot at 26cc120, ff_cold at 0e5d1a5, and ss_cold with 2 mismatch samples at tt on the bench as first committed (a0dd0b9, before the detector's efficiency was taken, which moved tt by 0.32 dB).
 - (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
 - (s) the agreement bench's transistor run at ss_cold at commit 7c9f75f, with the model's block runs of commit 26cc120 at the same corner and LO (by hand).
 - (r) `make noise_check` at commit c29a8c9 (tt, transient with seeded noise against the '0' level estimate, design notes).
@@ -67,9 +67,9 @@ figure.
 | prescaler division (`prescaler_division`) | at least 700 MHz | five corners | 2003 (ss_cold), 2112 (ss_hot), and the top of the chirp (2948 to 2950 MHz) at tt, ff_cold and ff_hot | p |
 | drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c, p |
 | DRC, LVS of the drawn oscillator | clean, match | | no violation, match | c, p |
-| sensitivity for a bit error rate of 1e-3 (`sensitivity`), model estimate | at most -55 dBm | tt, ss_cold | -72.57 (tt) and -72.08 dBm (ss_cold), both worst with the IF at 50 MHz; -76.64 and -74.72 dBm at the calibrated IF of 31.4 and 36.3 MHz | q |
+| sensitivity for a bit error rate of 1e-3 (`sensitivity`), model estimate | at most -55 dBm | five corners | -72.25 (tt), -72.08 (ss_cold), -67.43 (ss_hot), -75.19 (ff_cold), -70.73 dBm (ff_hot), each worst with the IF at 50 MHz; -76.33, -74.72, -72.33, -78.68 and -72.63 dBm at the calibrated IF of 31.4, 36.3, 25.3, 31.9 and 36.4 MHz | q |
 | sensitivity under mismatch (`sensitivity_mismatch`), model estimate | at most -55 dBm | tt, 2 samples | -74.09 and -73.01 dBm | q |
-| stretch sensitivity (`sensitivity_stretch`), model estimate | at most -60 dBm | tt, ss_cold | as `sensitivity`, met | q |
+| stretch sensitivity (`sensitivity_stretch`), model estimate | at most -60 dBm | five corners | as `sensitivity`, met at each | q |
 | model against transistors on the detector step (`model_agreement`) | at most 2 dB | ss_cold | 1.45 dB (transistors 37.59 and 140.81 mV at -78 and -50 dBm, model 44.45 and 162.65 mV) | s |
 | flow, replica loop | | | not built yet | pending |
 
@@ -108,7 +108,7 @@ to eight simulations sharing the 8 cores:
 | tuning | 107 | 88 | 90 | 128 | 123 |
 | tuning, each mismatch sample | | 70 to 93 | 70 to 93 | | |
 | prescaler | 19 | 18 | 17 | 19 | 17 |
-| model, by hand (q), one run at a time beside other work | 276 | 241 | | | |
+| model, by hand (q), beside other work | 276 | 241 | 256 | 342 | 280 |
 | model, each mismatch sample, by hand (q) | 188 to 220 | | | | |
 
 The runs of the project rows `decode_strong` and `decode_weak` are second

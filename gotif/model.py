@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -202,8 +202,7 @@ class Chain:
     def terms(self, lo_hz):
         """The '0' level's terms, in volts."""
         rms = self.noise_rms(lo_hz)
-        quiet = Chain.__new__(Chain)
-        quiet.__dict__.update(self.__dict__, lo_ripple_v=0.0)
+        quiet = replace(self, lo_ripple_v=0.0)
         return {
             "if_noise": rms,
             "noise_shift": quiet.level(0.0, rms) - quiet.level(0.0, 0.0),

@@ -45,14 +45,26 @@ clean:
 	rm -rf build
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_CONFIGS := $(filter-out signoff/gotif.toml,$(CONFIGS))
 
+# The receiver's run keeps the cores busy for over an hour and ends on a few long benches,
+# so the other configurations run beside it, each into its own log, printed when it ends.
 .PHONY: test receiver
 test: all
 	python3 -m pytest -q
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run signoff/gotif.toml"; \
+	signoff run signoff/gotif.toml; status=$$?; \
+	set -- $$pids; \
+	for config in $(SIDE_CONFIGS); do \
+		wait $$1 || status=1; shift; \
+		echo "== signoff run $$config, run beside the receiver's"; \
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 receiver: all
 	signoff sim signoff/gotif.toml receiver --corner tt

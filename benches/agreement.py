@@ -3,6 +3,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import model
 import reception
 import tuning
@@ -26,10 +28,13 @@ LOW_DBM = -78.0
 
 # The chain starts from its operating point, but the ring's first edges drive the IF output to
 # its limits for about 20 ns and kick det - ref by 5 to 6 mV, which the post-detection low-pass
-# sheds with its 0.55 us time constant, so the threshold is read after 1.5 us. Each tone then
-# holds 2.5 us, 4.5 time constants, and its step is read over the last four clock periods.
+# sheds with its 0.55 us time constant, so the threshold is read after 1.5 us. Each step is read
+# over the last four clock periods of its tone and must have settled within 1% before them. The
+# weak tone holds 3.0 us: at ss_hot its 24 mV step was still 0.25 mV from its final value 2.29 us
+# after it started, inside the read window of a 2.5 us tone. The strong tone's 1% bound is five
+# times wider, and it settled within 2.0 to 2.1 us at the other corners, so it holds 2.5 us.
 IDLE_END = 1.5e-6
-DWELL = 2.5e-6
+DWELLS = {LOW_DBM: 3.0e-6, HIGH_DBM: 2.5e-6}
 THRESHOLD_TOLERANCE = 1e-3
 STEP_SHARE = 0.01
 STEP_FLOOR = 0.2e-3
@@ -112,14 +117,15 @@ wrdata {name}.dat {vectors}
 """
 
 
-def tone_ends(count):
-    return [IDLE_END + (index + 1) * DWELL for index in range(count)]
+def tone_ends(levels):
+    """End of each tone, every level in dBm holding for its DWELLS after the idle."""
+    return list(IDLE_END + np.cumsum([DWELLS[dbm] for dbm in levels]))
 
 
 def envelope(levels):
-    """PWL points of the staircase: idle, then each level in dBm for DWELL, as volts of emf."""
+    """PWL points of the staircase: idle, then each level in dBm for its dwell, as volts of emf."""
     points = [(0.0, 0.0), (IDLE_END, 0.0)]
-    for dbm, stop in zip(levels, tone_ends(len(levels))):
+    for dbm, stop in zip(levels, tone_ends(levels)):
         points += [(points[-1][0] + EDGE, emf_amplitude(dbm)), (stop, emf_amplitude(dbm))]
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
@@ -133,7 +139,7 @@ def chain_deck(word, levels, vdd, name="agreement_chain", vectors="v(lo_ck) v(de
         title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         cells=tuning.STANDARD_CELLS, root=ROOT, word_cells=word_cells, word_wires=word_wires,
         envelope=envelope(levels), rf=RF_HZ, vdd=vdd, vectors=vectors, name=name,
-        stop=tone_ends(len(levels))[-1] + 10e-9)
+        stop=tone_ends(levels)[-1] + 10e-9)
 
 
 def transistor_levels(folder, word, levels, vdd):
@@ -141,7 +147,7 @@ def transistor_levels(folder, word, levels, vdd):
     spice.run(chain_deck(word, levels, vdd), folder, "agreement_chain", ["agreement_chain.dat"])
     wave = spice.read(folder / "agreement_chain.dat")
     time, lo = wave["time"], wave["v(lo_ck)"]
-    ends = tone_ends(len(levels))
+    ends = tone_ends(levels)
     f_lo = frequency(time, lo, STARTUP_STOP, ends[-1], vdd / 2)
     startup = startup_time(time, lo, STARTUP_STOP, tail=STARTUP_TAIL)
     threshold, settled, steps, step_settled = staircase(
@@ -154,9 +160,10 @@ def model_levels(folder, frequencies, f_lo, levels):
     """Threshold and steps of the noise and error model at this corner, in volts.
 
     The model runs its own block decks in a folder of its own, and takes the stepping run's
-    frequencies from this bench.
+    frequencies from this bench. The steps are noise-free and hold no offset, so the model's
+    offset runs are left out.
     """
-    chain, _ = model.measure(folder / "model", frequencies)
+    chain, _ = model.measure(folder / "model", frequencies, with_offsets=False)
     return chain.threshold_v, [chain.step_v(dbm, f_lo) for dbm in levels]
 
 

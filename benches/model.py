@@ -196,10 +196,12 @@ def comparator_noise(folder, level):
     return blocks.figure(log, "comparator_output_noise_v") / blocks.figure(log, "comparator_gain")
 
 
-def measure(folder, frequencies=None):
+def measure(folder, frequencies=None, with_offsets=True):
     """The model's chain at this corner and seed, from block runs in FOLDER.
 
-    FREQUENCIES, the LO at each word, come from a stepping run of its own unless given.
+    FREQUENCIES, the LO at each word, come from a stepping run of its own unless given. With
+    WITH_OFFSETS false the detector's and comparator's offset runs are left out and the chain
+    holds no offset, which serves for its noise-free steps alone.
     """
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -217,7 +219,10 @@ def measure(folder, frequencies=None):
     difference, transfer, lowpass_hz, detector_noise, level = blocks.detector(folder, header_text(), common_mode)
 
     # offsets: three sigma over the project's seeds at a corner, a sample's own draw under mismatch
-    if seed is None:
+    if not with_offsets:
+        detector_offset = comparator_offset = float("nan")
+        offset = own_offset = 0.0
+    elif seed is None:
         thresholds, offsets = blocks.mismatch_runs(folder, header_text, common_mode, level, vdd, 1,
                                                    (None,) + OFFSET_SEEDS)
         detector_offset = zl.three_sigma(thresholds[1:], thresholds[0])

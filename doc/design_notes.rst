@@ -1630,3 +1630,26 @@ its level over the last four clock periods from 2.0 to 2.2 us after its
 tone began. The CPU holds the stepping run for the word (about 100 s) and
 the 6.5 us of the chain, about 130 s per simulated microsecond, against the
 8 minutes that the CPU budget gives the bench at each corner.
+The whole bench at commit 50a0194 failed at ss_hot in the ``.ci/run`` of
+that commit, and by hand (``signoff sim signoff/gotif.toml agreement
+--corner X -j 1 --samples 0``, five corners side by side): det - ref at
+-78 dBm was still 0.25 mV from its final value 2.29 us after the tone
+began, inside the read window of a 2.5 us tone, whose bound is 1% of the
+24 mV step. The other corners read, in mV and dB:
+
+=======  =======  =========  =========  =========  =========  ======  ======
+corner   IF, MHz  -78, tran  -78, mod.  -50, tran  -50, mod.  error   CPU
+=======  =======  =========  =========  =========  =========  ======  ======
+tt       31.57    40.41      45.89      172.00     187.48     1.106   1234 s
+ss_cold  36.71    37.59      44.45      140.81     162.72     1.455   1132 s
+ff_cold  32.01    53.02      62.29      172.51     191.93     1.400   1408 s
+ff_hot   36.38    19.85      23.79      191.97     210.90     1.573   1270 s
+=======  =======  =========  =========  =========  =========  ======  ======
+
+The weak tone now holds 3.0 us and the strong one 2.5 us, so the run ends at
+7.0 us. With it, at ss_hot (commit after 50a0194, by hand, one other run
+beside it): IF 25.78 MHz, -78 dBm 24.43 mV (settled 2.36 us after the tone
+began) against 27.58 mV, -50 dBm 188.30 against 192.76 mV, step_error_db
+1.055, 1051 s of CPU. The bench's model side now leaves out the offset runs
+(the detector's and the comparator's over eleven seeds, about 90 s), which
+the noise-free steps do not use.

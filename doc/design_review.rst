@@ -365,8 +365,12 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        resistor is 5.6 kOhm (source-to-gate gain 8.8 to 11.9 dB at tt) and
        the bleed is degenerated, with an RC ahead of its gate (its noise
        share 0.90 to 0.27 of the transconductor's).
-     - ``make zero_level`` (run, figures above). The model's noise check
-       against a ``trrandom`` transient comes with the model and is pending.
+     - ``make zero_level`` (run, figures above). The model's noise check,
+       ``make noise_check`` (a seeded ``trrandom`` transient at tt with the
+       ring running, outside CI), ran once at commit c29a8c9: noise-only
+       shift 13.76 ± 0.37 mV against 12.13 mV estimated, sigma after the
+       low-pass 1.311 mV (± 20%) against 1.333 mV (design notes, seeded-noise
+       check of the '0' level). Not run at the other corners.
    * - R5.4
      - The drawn ring runs 28% below its schematic with a tuning ratio near
        1.3, short of the spread it must cover.

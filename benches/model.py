@@ -24,8 +24,12 @@ LIMIT_LEVELS_V = tuple(60e-6 * 2.0 ** k for k in range(14))
 LIMIT_SETTLE = 0.3e-6
 LIMIT_DWELL = 0.3e-6
 LIMIT_READ = 0.2e-6
-LO_STOP = 0.7e-6
-LO_WINDOW = (0.4e-6, LO_STOP)
+# The chain starts from its operating point with the LO gates held at vdd and the ring's
+# stage 1 held apart, as in the agreement bench, and the ring swings fully within 3 ns. From
+# a supply ramp the LO at the IF output still read 3.4 mV over 0.4 to 0.7 us at tt, against
+# 5.1 to 5.4 mV in the settled chain of the agreement bench's run.
+LO_STOP = 0.45e-6
+LO_WINDOW = (0.15e-6, LO_STOP)
 SECTIONS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
 
 LIMIT = """* model, IF amplifier amplitude against a stepped tone at {hz:g} Hz
@@ -75,7 +79,7 @@ LO = """* model, LO at the IF output with the ring running at word {word}
 .include "{cells}"
 .include "{root}/benches/rf_match.spice"
 
-vsupply supply 0 pwl(0 0 2n {{vdd}})
+vsupply supply 0 {{vdd}}
 rsupply supply vdd 0.5
 iref vdd iref {{iref}}
 xbias iref vbn vbp vdd 0 bias
@@ -102,6 +106,8 @@ cw_out_n out_n 0 5f
 cw_det det 0 3f
 cw_ref ref 0 3f
 cw_data data 0 5f
+
+.ic v(lo_p)={vdd:g} v(lo_n)={vdd:g} v(xosc.rp1)={vdd:g} v(xosc.rn1)=0
 
 .control
 set num_threads=1
@@ -179,7 +185,7 @@ def lo_ripple(folder, word, vdd):
     """LO at the IF output, and the LO frequency, with the ring running at WORD."""
     word_lines = "\n".join(f"rword{bit} word{bit} {'vdd' if word >> bit & 1 else 0} 1" for bit in range(4))
     deck = LO.format(header=header_text(), cells=tuning.STANDARD_CELLS, root=ROOT, word=word,
-                     word_lines=word_lines, stop=LO_STOP)
+                     word_lines=word_lines, stop=LO_STOP, vdd=vdd)
     blocks.simulate(folder, "lo", deck, ["lo.dat"])
     wave = spice.read(folder / "lo.dat")
     f_lo = frequency(wave["time"], wave["v(lo_ck)"], *LO_WINDOW, vdd / 2)

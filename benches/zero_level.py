@@ -22,9 +22,11 @@ SEEDS = tuple(range(101, 111))
 RF_HZ = 408e6
 IF_BAND_HZ = (10e6, 20e6, 30e6, 40e6, 50e6)
 SWEEP_HALF_V = 0.5
-RAMP_MV = 20.0
+# The comparator's offset is read in steps of 0.5 mV from a ramp of +-10 mV over 40 strobes:
+# 5 sigma of its offset under mismatch (3 sigma 5.9 mV at tt), in half the CPU of +-20 mV.
+RAMP_MV = 10.0
 RAMP_START = 0.2e-6
-RAMP_STOP = 5.2e-6
+RAMP_STOP = 2.7e-6
 CLOCK_DELAY = 50e-9
 CLOCK_PERIOD = 62.5e-9
 SAMPLE_DELAY = 40e-9

@@ -1160,7 +1160,7 @@ corners) estimates each term from small runs of the blocks:
 - Offsets. The threshold of the detector alone, fed from the IF output's
   common mode through two rppd resistors, over mismatch seeds 101 to 110
   (rms about the nominal run), and the comparator's offset from a ramp of
-  ±20 mV over 5 us with the comparator strobed at 16 MHz, on the same seeds.
+  ±10 mV over 2.5 us with the comparator strobed at 16 MHz, on the same seeds.
   Both are combined as a root sum of squares.
 
 ngspice has no periodic noise analysis, so the noise terms are estimates.
@@ -1302,8 +1302,11 @@ threshold ΔV                 48.0    52.1     47.1    47.0     42.1
 margin                       20.3    15.7     25.1    16.7     22.7
 ===========================  ======  =======  ======  =======  ======
 
-The comparator's offsets are read from a ramp of ±20 mV over 80 strobes, so
-they come in steps of 0.5 mV. The devices added to the IF amplifier shift the
+The comparator's offsets were read from a ramp of ±20 mV over 80 strobes, so
+they came in steps of 0.5 mV. The ramp now spans ±10 mV over 40 strobes, the
+same step in half the CPU (about 45 s less in each model run at a corner):
+``model`` by hand at tt read a comparator 3-sigma offset of 6.01 mV with it,
+against 5.85 mV with the wider ramp, and the same sensitivity (-72.23 dBm). The devices added to the IF amplifier shift the
 mismatch draws of the cells netlisted after it, so the comparator's figures
 differ from those of the same seeds on commit 9ac185e. ``signoff sim signoff/gotif.toml if_response
 --corner X`` on the same circuits, with 10 mismatch samples at each corner,
@@ -1334,8 +1337,9 @@ and gains, and no parameter is typed in:
   same amplitudes, give how much of that transfer the detector keeps at
   the IF (its efficiency, by least squares over the levels between 2 mV of
   step and the clip level);
-- a 0.7 us transient of the chain with the ring at the calibrated word, for
-  the LO at the IF output;
+- a 0.45 us transient of the chain with the ring at the calibrated word,
+  from the operating point with the LO gates held at vdd, for the LO at the
+  IF output (read over its last 0.3 us);
 - the detector's DC transfer at the IF output's common mode, its low-pass
   corner and its own noise, and the preamplifier noise of the comparator;
 - the threshold of the chain's operating point, and the offsets of the
@@ -1442,10 +1446,38 @@ ff_hot   36.4                            194.2       210.7
 
 At -75 dBm the transistors gave 63.4, 58.8 and 41.8 mV at tt, ss_cold and
 ss_hot, and the model 68.5 (tt) and 46.0 mV (ss_hot). The model reads high
-by 0.03 to 1.45 dB, most at ss_cold and at -78 dBm. Its conversion gain of
-2/π times the static gain assumes a square LO, and the ring's edges are
-slowest at ss_cold. The agreement bench at every corner in CI gives the
-figures of record.
+by 0.03 to 1.45 dB, most at ss_cold and at -78 dBm. The agreement bench at
+every corner in CI gives the figures of record.
+
+Where the excess comes from was read at tt from a scratch copy of the
+agreement bench's deck (commit 50a0194, 2.5 us a tone, the IF amplifier's
+inputs and outputs and the detector's source saved) and the model's block
+runs of the same commit at the same corner, by hand:
+
+- The tone at the IF amplifier's inputs at -78 dBm is 0.614 mV in the
+  chain and 0.612 mV in the model, so the conversion gain of 2/π times the
+  static gain with one switch on holds with the ring running. The square-LO
+  assumption, first suspected, is not the cause.
+- At the IF output the chain carries 235.0 mV of tone at -78 dBm, where the
+  model's 272.0 mV before the limiter and about 255 mV after it stand 0.7 dB
+  higher. The chain's gain from IF input to output, 383, sits below the AC
+  gain of 444.7 at 31.6 MHz by more than the limiter's compression. The LO at
+  the amplifier's inputs is the likely cause, and it has not been measured.
+- In deep limiting the model over-reads the detector on its own stepped-tone
+  run: for IF inputs of 6.4 to 63 mV the detector's source settles 163.5 to
+  169.5 mV above idle, and the model gives 175.3 to 191.3 mV (0.6 to 1.1 dB).
+  The tanh limiter at 516.7 mV clips to a square wave whose fundamental
+  (658 mV) matches the transistors' 652 mV, but the amplifier's last stages
+  filter the harmonics, and the detector reads the rounder wave lower. At
+  -50 dBm this gives the model's 187.5 mV against the chain's 172.0 mV.
+- A fit of clip level and efficiency together to the detector's shifts
+  (475.4 mV and 0.960) brought the -50 dBm step to 171.3 mV but left -78 dBm
+  at 45.3 mV against 40.4 mV. It under-read the middle of the limiting range
+  by up to 0.6 dB and moved the sensitivity at tt by 0.12 dB (-73.34 to
+  -73.22 dBm, offsets left out), so it was not adopted.
+- The model's LO run from a supply ramp read 3.4 mV of LO at the IF output
+  over 0.4 to 0.7 us, where the settled chain carries 5.13 mV. The run now
+  starts from the operating point, as the agreement bench does (below).
 
 Planted model fault
 ~~~~~~~~~~~~~~~~~~~

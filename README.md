@@ -177,7 +177,7 @@ crossings of the specified ranges, outside CI.
 | reception | command | one run stepping the word for the per-word frequencies, the search by the logic model, an operating point of the chain with both LO gates held at vdd, then the whole receiver with that word from power-up, idle to 4.5 us, a -50 dBm '1' from 4.5 to 9.5 us and a '0' from 9.5 to 14.5 us; at tt a -30 dBm pair follows, and at ss_cold and ss_hot a -55 dBm pair with the word whose IF lies nearest 50 MHz in the band, loaded at 14.5 us, each from 16.0 to 26.0 us | decoded, supply_ua, block currents, if_mhz, lo_ripple_mv, startup_ns, chain_settle_us, threshold_mv, threshold_static_mv, threshold_error_mv, step_mv; for the second pair strong_ or weak_ dbm, word, decoded, if_mhz, threshold_mv, step_mv |
 | tuning | command | power-up runs of 300 ns at words 0 and 15 (word 15 at the corners only, not for mismatch samples), one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
 | if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain in the receive and acquisition modes, with 10 mismatch samples at ss_cold and ss_hot | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg, fast_phase_margin_deg, residual_mv, loop_range_use, threshold_mv |
-| model | command | the stepping run and search; `.noise` of the mixer with one switch on and of the chain with both LO gates on, folded from both sidebands and 3LO ± IF; AC of match, mixer and IF amplifier; a stepped-tone transient of the IF chain for its limiting; a 0.7 us transient of the chain with the ring for the LO at the IF output; the detector's DC transfer and low-pass; comparator noise; offsets over seeds 101 to 110 at a corner or the sample's own under mismatch; then the model's equations | sensitivity_dbm (worst over IFs of 10 to 50 MHz on both sides of 408 MHz), worst_if_mhz, calibrated_if_mhz, calibrated_sensitivity_dbm, and each term of the '0' level |
+| model | command | the stepping run and search; `.noise` of the mixer with one switch on and of the chain with both LO gates on, folded from both sidebands and 3LO ± IF; AC of match, mixer and IF amplifier; a stepped-tone transient of the IF chain for its limiting; a 0.45 us transient of the chain with the ring, from its operating point, for the LO at the IF output; the detector's DC transfer and low-pass; comparator noise; offsets over seeds 101 to 110 at a corner or the sample's own under mismatch; then the model's equations | sensitivity_dbm (worst over IFs of 10 to 50 MHz on both sides of 408 MHz), worst_if_mhz, calibrated_if_mhz, calibrated_sensitivity_dbm, and each term of the '0' level |
 | agreement | command | the stepping run and search, then the chain with the ring at that word from its operating point (LO gates and ring stage 1 held by `.ic` and released at 0), idle to 1.5 us, -78 dBm to 4.5 us and -50 dBm to 7.0 us at 408 MHz through the match; the model's block runs at the same corner beside it, less its offset runs | threshold_mv (ring running), step_low_mv, step_high_mv, their settling times, model_threshold_mv, model_step_low_mv, model_step_high_mv, step_error_db (the larger of the two step errors in dB) |
 | zero_level | script, `make zero_level`, five corners, outside CI | `.noise` of the mixer with one switch on and of the chain, folded by hand, the detector's DC transfer, and the threshold and comparator offset over mismatch seeds 101 to 110 | each term of the '0' level budget and its margin, as an estimate |
 | noise_check | script, `make noise_check`, tt, outside CI | the chain with the ring running at word 7 from power-up to 10 us, with seeded `trrandom` sources sized from the `.noise` runs of zero_level (seeds 11 and 12) and with them at zero | noise-only shift and sigma0 of det - ref from the transient beside the estimate's, and their ratios |

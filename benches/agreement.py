@@ -1,6 +1,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -156,14 +157,18 @@ def transistor_levels(folder, word, levels, vdd):
     return f_lo, startup, threshold, settled, steps, step_settled
 
 
-def model_levels(folder, frequencies, f_lo, levels):
-    """Threshold and steps of the noise and error model at this corner, in volts.
+def model_chain(folder, frequencies):
+    """The noise and error model's chain at this corner, from its own block decks in a folder of its own.
 
-    The model runs its own block decks in a folder of its own, and takes the stepping run's
-    frequencies from this bench. The steps are noise-free and hold no offset, so the model's
-    offset runs are left out.
+    It takes the stepping run's frequencies from this bench. The steps are noise-free and hold no
+    offset, so the model's offset runs are left out.
     """
     chain, _ = model.measure(folder / "model", frequencies, with_offsets=False)
+    return chain
+
+
+def model_levels(chain, f_lo, levels):
+    """Threshold and steps of the model's chain for tones at LEVELS with the LO at F_LO, in volts."""
     return chain.threshold_v, [chain.step_v(dbm, f_lo) for dbm in levels]
 
 
@@ -179,10 +184,14 @@ def main():
 
     frequencies = tuning.word_frequencies(folder)
     word = search(frequencies)
-    try:
-        f_lo, startup, threshold, settled, steps, step_settled = transistor_levels(folder, word, levels, vdd)
-    except MeasureError as error:
-        sys.exit(f"agreement: {error}")
+    # The model's block runs need only the frequencies, so they run beside the transistor run,
+    # each simulation with one thread in a folder of its own.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        modelled = side.submit(model_chain, folder, frequencies)
+        try:
+            f_lo, startup, threshold, settled, steps, step_settled = transistor_levels(folder, word, levels, vdd)
+        except MeasureError as error:
+            sys.exit(f"agreement: {error}")
 
     print(f"word = {word}")
     print(f"f_lo_mhz = {f_lo / 1e6:.3f}")
@@ -198,7 +207,7 @@ def main():
     sys.stdout.flush()
 
     try:
-        model_threshold, model_steps = model_levels(folder, frequencies, f_lo, levels)
+        model_threshold, model_steps = model_levels(modelled.result(), f_lo, levels)
         errors = [step_error_db(float(transistor), float(modelled)) for transistor, modelled in zip(steps, model_steps)]
     except (MeasureError, spice.SimulationError, EstimateError) as error:
         print_cpu()

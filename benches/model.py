@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -202,22 +203,48 @@ def comparator_noise(folder, level):
     return blocks.figure(log, "comparator_output_noise_v") / blocks.figure(log, "comparator_gain")
 
 
+def ring_runs(folder, frequencies, vdd):
+    """Calibrated word by the logic model, and the LO at the IF output with the ring at that word.
+
+    FREQUENCIES, the LO at each word, come from a stepping run in FOLDER/stepping unless given.
+    """
+    if frequencies is None:
+        frequencies = tuning.word_frequencies(folder / "stepping")
+    word = search(frequencies)
+    ripple, f_lo = lo_ripple(folder / "lo", word, vdd)
+    return word, ripple, f_lo
+
+
 def measure(folder, frequencies=None, with_offsets=True):
     """The model's chain at this corner and seed, from block runs in FOLDER.
 
     FREQUENCIES, the LO at each word, come from a stepping run of its own unless given. With
     WITH_OFFSETS false the detector's and comparator's offset runs are left out and the chain
     holds no offset, which serves for its noise-free steps alone.
+
+    The ring's runs (stepping, then the LO at the IF output) need none of the block runs, so they
+    run beside them, each simulation in a folder of its own with one thread.
     """
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     seed = os.environ.get("SIGNOFF_SEED") or None
+    with ThreadPoolExecutor(max_workers=1) as ring:
+        lo = ring.submit(ring_runs, folder, frequencies, vdd)
+        run = block_runs(folder, vdd, seed, with_offsets)
+        word, ripple, f_lo = lo.result()
+    mixer, chain_gain = run["mixer"], run["chain_gain"]
 
-    # calibrated word by the logic model on the stepping run
-    if frequencies is None:
-        frequencies = tuning.word_frequencies(folder)
-    word = search(frequencies)
+    chain = Chain(run["frequency_grid"], run["spectra"], run["match_gain"], mixer["frequency"], mixer["gate_gain"],
+                  chain_gain["frequency"], chain_gain["gain"], run["clip"], ripple, run["detector"],
+                  run["threshold"], run["offset"], run["own_offset"], comparator_noise(folder, run["level"]))
 
+    figures = {"word": word, "f_lo": f_lo, "efficiency": run["efficiency"], "lowpass_hz": run["lowpass_hz"],
+               "detector_offset": run["detector_offset"], "comparator_offset": run["comparator_offset"]}
+    return chain, figures
+
+
+def block_runs(folder, vdd, seed, with_offsets):
+    """The chain's block runs in FOLDER: noise, gains, threshold, detector, offsets and limiting."""
     # IF noise, gains and static threshold
     frequency_grid, spectra, threshold, common_mode, _, match_gain, _, _, _ = blocks.if_noise(folder, header_text())
     mixer = spice.read(folder / "mixer_gain.dat")
@@ -244,15 +271,10 @@ def measure(folder, frequencies=None, with_offsets=True):
     clip = fit_clip(inputs * gain_30, outputs)
     efficiency = detector_efficiency(outputs, shifts, Detector(difference, transfer, lowpass_hz, detector_noise), clip)
     detector = Detector(difference, efficiency * transfer, lowpass_hz, detector_noise)
-    ripple, f_lo = lo_ripple(folder, word, vdd)
-
-    chain = Chain(frequency_grid, spectra, match_gain, mixer["frequency"], mixer["gate_gain"],
-                  chain_gain["frequency"], chain_gain["gain"], clip, ripple, detector, threshold, offset,
-                  own_offset, comparator_noise(folder, level))
-
-    figures = {"word": word, "f_lo": f_lo, "efficiency": efficiency, "lowpass_hz": lowpass_hz,
-               "detector_offset": detector_offset, "comparator_offset": comparator_offset}
-    return chain, figures
+    return {"frequency_grid": frequency_grid, "spectra": spectra, "threshold": threshold, "match_gain": match_gain,
+            "mixer": mixer, "chain_gain": chain_gain, "detector": detector, "level": level, "clip": clip,
+            "efficiency": efficiency, "offset": offset, "own_offset": own_offset, "lowpass_hz": lowpass_hz,
+            "detector_offset": detector_offset, "comparator_offset": comparator_offset}
 
 
 def main():

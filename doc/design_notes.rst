@@ -1685,3 +1685,42 @@ began) against 27.58 mV, -50 dBm 188.30 against 192.76 mV, step_error_db
 1.055, 1051 s of CPU. The bench's model side now leaves out the offset runs
 (the detector's and the comparator's over eleven seeds, about 90 s), which
 the noise-free steps do not use.
+
+The whole bench in the clean-clone ``.ci/run`` of commit 81ed07b (run (t)
+of the README), in mV and dB:
+
+=======  =======  =========  =========  =========  =========  ======  ======
+corner   IF, MHz  -78, tran  -78, mod.  -50, tran  -50, mod.  error   CPU
+=======  =======  =========  =========  =========  =========  ======  ======
+tt       31.57    40.41      45.88      172.02     187.46     1.104   1329 s
+ss_cold  36.70    38.24      44.45      140.82     162.72     1.307   1182 s
+ss_hot   25.78    24.43      27.58      188.30     192.76     1.055   1084 s
+ff_cold  32.01    53.79      62.28      172.53     191.92     1.273   1472 s
+ff_hot   36.38    20.03      23.78      191.96     210.86     1.489   1373 s
+=======  =======  =========  =========  =========  =========  ======  ======
+
+The weak tone's step settled within 1% 2.16 (tt) to 2.71 us (ff_cold)
+after it began, so at ff_cold the read window, which opens at 2.75 us,
+follows it by only 43 ns; the tail is slower than the low-pass's 0.55 us
+and is likely the offset loop's response, which has not been measured.
+
+Wall time of the clean-clone run
+--------------------------------
+
+The clean-clone ``.ci/run`` of commit 50a0194 (the run behind its landing)
+took 7124 s, and that of commit 81ed07b, with the oscillator's sign-off
+beside the receiver's, 7098 s, against the 120 minutes (7200 s) that a
+landing allows. In the second, the receiver's rows took 6256 s and its
+three faults 822 s. The rows' part ends on the agreement runs, which start
+last (their row comes last in the specification's order) and run 1084 to
+1472 s of CPU each, about 1100 s with three cores idle. The faults' part is
+set by the model fault, whose five corners ran two at a time in three waves
+of about 270 s. The model bench's simulations were one after another: the
+stepping run (about 95 s), the block runs (about 130 s) and the LO run
+(about 50 s). Its ring runs (stepping, then the LO at the IF output) need
+none of the block runs, so they now run beside them in a thread of their
+own, each simulation with one thread in a folder of its own; by hand at tt
+the bench took 210 s of wall time for 316 s of CPU, with the same figures
+(-72.24 dBm, LO at the IF output 5.17 mV). The agreement bench likewise runs
+the model's block runs beside its transistor run. A whole ``.ci/run`` with
+these changes has not run.

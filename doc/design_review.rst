@@ -325,10 +325,12 @@ clean clone's CI. The plan was changed where a finding showed it wrong.
        holds the threshold of each of 10 samples at ss_cold and ss_hot
        against the budget's bar (run in every ``signoff run``). The rows
        ``sensitivity`` and ``sensitivity_mismatch`` come from the ``model``
-       bench, which prints each term of the '0' level; run by hand at tt
-       and ss_cold (-72.57 and -72.08 dBm, and -74.09 and -73.01 dBm on
-       two mismatch samples at tt, design notes, noise and error model) and
-       in every ``signoff run``.
+       bench, which prints each term of the '0' level, and run in every
+       ``signoff run``: in the clean-clone ``.ci/run`` of commit 81ed07b,
+       -75.19 (ff_cold) to -67.48 dBm (ss_hot), worst with the IF at 50 MHz
+       at every corner, and -72.33 to -73.84 dBm over 10 mismatch samples at
+       tt; the model's detector steps stood 1.055 to 1.489 dB above the
+       transistors' (``model_agreement``).
    * - R5.2
      - The offset loop corrected only about ±4.5 mV at the IF input against
        an input offset of several mV under mismatch. Of 10 samples of

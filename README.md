@@ -35,9 +35,8 @@ noise and error model's estimate, from block runs at each corner. Runs:
 - (h) `make drift` at commit 9bf5640 (tt, schematic, the drift bench's five conditions).
 - (p) `.ci/run` on a clean clone of commit cb8c079 with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 4468 s of wall time.
 - (m) `make zero_level ZERO_LEVEL_JOBS=2` at commit be46769 (estimate, five corners).
-- (q) `signoff sim signoff/gotif.toml model --corner X -j 1` by hand (model estimate): tt at commit 69e4299, ss_hot and ff_hot at 26cc120, ff_cold at 0e5d1a5, and ss_cold with 2 mismatch samples at tt on the bench as first committed (a0dd0b9, before the detector's efficiency was taken, which moved tt by 0.32 dB).
 - (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
-- (s) the agreement bench's transistor run at ss_cold at commit 7c9f75f, with the model's block runs of commit 26cc120 at the same corner and LO (by hand).
+- (t) `.ci/run` on a clean clone of commit 81ed07b with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 7098 s of wall time.
 - (r) `make noise_check` at commit c29a8c9 (tt, transient with seeded noise against the '0' level estimate, design notes).
 
 `signoff/pending` holds every row and budget that is not met, with its best
@@ -67,11 +66,26 @@ figure.
 | prescaler division (`prescaler_division`) | at least 700 MHz | five corners | 2003 (ss_cold), 2112 (ss_hot), and the top of the chirp (2948 to 2950 MHz) at tt, ff_cold and ff_hot | p |
 | drawn oscillator monotonic (`oscillator_monotonic`) | 1 | tt, ss_cold, ff_hot | 1 at each | c, p |
 | DRC, LVS of the drawn oscillator | clean, match | | no violation, match | c, p |
-| sensitivity for a bit error rate of 1e-3 (`sensitivity`), model estimate | at most -55 dBm | five corners | -72.25 (tt), -72.08 (ss_cold), -67.43 (ss_hot), -75.19 (ff_cold), -70.73 dBm (ff_hot), each worst with the IF at 50 MHz; -76.33, -74.72, -72.33, -78.68 and -72.63 dBm at the calibrated IF of 31.4, 36.3, 25.3, 31.9 and 36.4 MHz | q |
-| sensitivity under mismatch (`sensitivity_mismatch`), model estimate | at most -55 dBm | tt, 2 samples | -74.09 and -73.01 dBm | q |
-| stretch sensitivity (`sensitivity_stretch`), model estimate | at most -60 dBm | five corners | as `sensitivity`, met at each | q |
-| model against transistors on the detector step (`model_agreement`) | at most 2 dB | ss_cold | 1.45 dB (transistors 37.59 and 140.81 mV at -78 and -50 dBm, model 44.45 and 162.65 mV) | s |
+| sensitivity for a bit error rate of 1e-3 (`sensitivity`), model estimate | at most -55 dBm | five corners | -72.24 (tt), -71.76 (ss_cold), -67.48 (ss_hot), -75.19 (ff_cold), -70.73 dBm (ff_hot), each worst with the IF at 50 MHz; -76.32, -74.41, -72.37, -78.68 and -72.63 dBm at the calibrated IF of 31.6, 36.8, 25.9, 32.0 and 36.4 MHz | t |
+| sensitivity under mismatch (`sensitivity_mismatch`), model estimate | at most -55 dBm | tt, 10 samples | -72.33 to -73.84 dBm | t |
+| stretch sensitivity (`sensitivity_stretch`), model estimate | at most -60 dBm | five corners | as `sensitivity`, met at each | t |
+| model against transistors on the detector step (`model_agreement`) | at most 2 dB | five corners | 1.104 (tt), 1.307 (ss_cold), 1.055 (ss_hot), 1.273 (ff_cold), 1.489 dB (ff_hot); the model reads high at every corner and level (design notes, model against transistors) | t |
 | flow, replica loop | | | not built yet | pending |
+
+The noise and error model's '0' level terms at the worst IF (50 MHz), and
+the agreement bench's detector steps, transistors against model (t), in mV:
+
+| corner | IF noise, rms | noise-only shift | sigma0 | detector offset, 3 sigma | comparator offset, 3 sigma | threshold | step at -78 dBm | step at -50 dBm |
+|---|---|---|---|---|---|---|---|---|
+| tt | 79.65 | 10.84 | 1.184 | 4.90 | 6.01 | 48.03 | 40.41 / 45.88 | 172.02 / 187.46 |
+| ss_cold | 99.09 | 16.72 | 1.640 | 4.87 | 6.12 | 52.11 | 38.24 / 44.45 | 140.82 / 162.72 |
+| ss_hot | 66.61 | 6.72 | 0.838 | 4.84 | 6.38 | 47.11 | 24.43 / 27.58 | 188.30 / 192.76 |
+| ff_cold | 83.32 | 12.71 | 1.324 | 4.94 | 6.11 | 47.04 | 53.79 / 62.28 | 172.53 / 191.92 |
+| ff_hot | 60.24 | 5.38 | 0.705 | 4.91 | 6.27 | 42.08 | 20.03 / 23.78 | 191.96 / 210.86 |
+
+The threshold is the static one of the model; with the ring running the
+agreement bench read 46.73, 51.05, 46.27, 45.26 and 41.18 mV. The LO's own
+shift of the '0' level is at most 0.13 mV (ff_cold).
 
 Frequencies of the ring at words 0 and 15, and where the search ends (p):
 
@@ -97,30 +111,45 @@ After `done`, calibration at tt (p) measured 265.0 uA: bias 5.37 uA, mixer
 draws 5.6 to 9.7 uA while the search runs. At ff_hot the receiver draws
 365.0 uA, over the 350 uA that the specification sets at tt.
 
-CPU time of one run of each bench inside `.ci/run` (p), in seconds, with up
-to eight simulations sharing the 8 cores:
+CPU time of one run of each bench inside `.ci/run` (t), in seconds, with
+eight or more simulations sharing the 8 cores and the oscillator's own
+sign-off beside them for its first 11 minutes:
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| receiver | 3002 | | | | |
-| reception, with the project rows' second pair at tt, ss_cold and ss_hot | 4016 | 3716 | 3514 | 2613 | 2358 |
-| calibration | 1421 | 1273 | 1277 | 1719 | 1441 |
-| tuning | 107 | 88 | 90 | 128 | 123 |
-| tuning, each mismatch sample | | 70 to 93 | 70 to 93 | | |
-| prescaler | 19 | 18 | 17 | 19 | 17 |
-| model, by hand (q), beside other work | 276 | 241 | 256 | 342 | 280 |
-| model, each mismatch sample, by hand (q) | 188 to 220 | | | | |
+| receiver | 3502 | | | | |
+| reception, with the project rows' second pair at tt, ss_cold and ss_hot | 4593 | 4119 | 3935 | 3044 | 2667 |
+| calibration | 1749 | 1543 | 1423 | 1940 | 1713 |
+| tuning | 138 | 117 | 108 | 150 | 143 |
+| tuning, each mismatch sample | | 77 to 96 | 72 to 96 | | |
+| prescaler | 21 | 18 | 22 | 29 | 26 |
+| model | 245 | 237 | 222 | 284 | 261 |
+| model, each mismatch sample | 205 to 239 | | | | |
+| agreement | 1329 | 1182 | 1084 | 1472 | 1373 |
 
-The runs of the project rows `decode_strong` and `decode_weak` are second
-pairs inside the `reception` runs, so they start with the locked rows' runs
-and no longer run last. The tt run of `reception`, 26 us long, set the
-signoff run's 4037 s, and the whole `.ci/run` took 4468 s, against the
-45 minutes of the CPU budget and the aim of 60 (pending list). Each bench's
-time-out (`minutes`) is at least 2.5 times its largest CPU inside `.ci/run`,
-so that a machine twice as slow still finishes: receiver 131, reception 180,
-calibration 73, tuning 7 and prescaler 1 minute. The crossing runs
-are recorded in the crossing runs document, and the layout is shown in
-`doc/plots/oscillator_layout.png`.
+The model bench keeps within the 5 minutes of CPU a corner and seed that
+the CPU budget gives it. The agreement bench takes 2.3 to 3.1 times its 8
+minutes: its transistor side alone is the stepping run and 7 us of the
+ring-running chain at about 130 s a simulated microsecond (pending list,
+`cpu_budget`). Run (t) took 7098 s of wall time: the signoff run of the
+receiver 6256 s for its rows and 822 s for its three faults. The agreement
+runs start last, as their row comes last in the specification's order, and
+set the end of the rows' part; the model fault's five corners ran two at a
+time and set the faults' part. Since run (t) the model bench runs the
+ring's two simulations (stepping, then the LO at the IF output) beside its
+block runs, and the agreement bench runs the model's block runs beside its
+transistor run, each simulation with one thread in a folder of its own, so
+both take less wall time than CPU; by hand at tt, the model took 210 s of
+wall time for 316 s of CPU with CI's run beside it. A whole `.ci/run` has
+not run with that change. The runs of the
+project rows `decode_strong` and `decode_weak` are second pairs inside the
+`reception` runs. Each bench's time-out (`minutes`) is at least 2.5 times
+its largest CPU inside `.ci/run` (t), so that a machine twice as slow still
+finishes: receiver 150, reception 195, calibration 85, agreement 65, model
+20, tuning 7 and prescaler 2 minutes. On 2 cores the
+whole `.ci/run` would take about four times as long, past the 120 minutes
+that a landing allows. The crossing runs are recorded in the crossing runs
+document, and the layout is shown in `doc/plots/oscillator_layout.png`.
 
 ## Operation
 

@@ -1722,5 +1722,9 @@ none of the block runs, so they now run beside them in a thread of their
 own, each simulation with one thread in a folder of its own; by hand at tt
 the bench took 210 s of wall time for 316 s of CPU, with the same figures
 (-72.24 dBm, LO at the IF output 5.17 mV). The agreement bench likewise runs
-the model's block runs beside its transistor run. A whole ``.ci/run`` with
-these changes has not run.
+the model's block runs beside its transistor run: by hand at ss_hot it read
+the same figures (step_error_db 1.055) in 1020 s of wall time for 1134 s of
+CPU. With the change, the model bench by hand at tt with two mismatch
+samples read -72.81 and -73.84 dBm, as samples 1 and 2 of the clean-clone
+run did, and on a copy with the planted stage 1 pole capacitor it read
+-45.66 dBm at ff_hot. A whole ``.ci/run`` with these changes has not run.

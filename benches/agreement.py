@@ -187,7 +187,7 @@ def main():
     # The model's block runs need only the frequencies, so they run beside the transistor run,
     # each simulation with one thread in a folder of its own.
     with ThreadPoolExecutor(max_workers=1) as side:
-        modelled = side.submit(model_chain, folder, frequencies)
+        model_run = side.submit(model_chain, folder, frequencies)
         try:
             f_lo, startup, threshold, settled, steps, step_settled = transistor_levels(folder, word, levels, vdd)
         except MeasureError as error:
@@ -207,7 +207,7 @@ def main():
     sys.stdout.flush()
 
     try:
-        model_threshold, model_steps = model_levels(modelled.result(), f_lo, levels)
+        model_threshold, model_steps = model_levels(model_run.result(), f_lo, levels)
         errors = [step_error_db(float(transistor), float(modelled)) for transistor, modelled in zip(steps, model_steps)]
     except (MeasureError, spice.SimulationError, EstimateError) as error:
         print_cpu()

@@ -1029,8 +1029,11 @@ iref. The supply term was expected to cancel too, since the swing of a starved
 stage follows vdd, but it does not: at a fixed word the drift run (``make
 drift``, tt, schematic, commit 9bf5640) measured -0.04 MHz/C and 151 to
 159 MHz/V, against 0.9 to 1.1 MHz/C and 31 to 43 MHz/V for the first ring.
-The host therefore repeats the search after a supply change of 100 mV, while
-temperature alone needs no new search.
+The drift run covers the typical corner only, where a supply change of about
+100 mV keeps the IF in band. At the slow corner a rise of less than 100 mV
+from 1.08 V moves the IF out of the band (failing), so the host searches
+again after every change of the supply. At the typical corner the
+temperature range of 0 to 85 C moves the LO by less than 4 MHz.
 
 Every stage, the bank stage included, is starved, and the bank stage
 has four starving units against two for the others.
@@ -1126,7 +1129,12 @@ starved regime, where the spread grows past 1.65, and it leaves the ratio
 near 1.3. Meeting both needs about half of the fixed capacitance on stage 1,
 that is a bank whose top plates join over much shorter distances than a 4 by
 8 array with a ring of dummies allows. Until then the receiver's benches
-simulate the oscillator's schematic with its wire estimates.
+simulate the oscillator's schematic with its wire estimates. On the extracted
+cell the ``tuning`` search of ``signoff run signoff/oscillator.toml`` at
+commit 007b54d ends at word 0 with the IF at 69.7 MHz at tt and 139.2 MHz at
+ss_cold, and at word 2 with 34.4 MHz at ff_hot, so the rows of the IF after
+calibration and of the 20 mismatch seeds, which the specification binds to
+the extracted oscillator, fail on it.
 
 '0' level budget
 ----------------
@@ -1728,3 +1736,19 @@ CPU. With the change, the model bench by hand at tt with two mismatch
 samples read -72.81 and -73.84 dBm, as samples 1 and 2 of the clean-clone
 run did, and on a copy with the planted stage 1 pole capacitor it read
 -45.66 dBm at ff_hot. A whole ``.ci/run`` with these changes has not run.
+
+Operating rules and rows stated beyond their runs
+-------------------------------------------------
+
+The host's rule of a new search after the supply had moved by 100 mV, and
+the bound of 4 MHz on the LO's move over temperature, were taken from the
+drift run at the typical corner alone, whose slope is a mean over 1.08 to
+1.32 V. A run outside CI of the oscillator's schematic loaded as in the top
+level, with the word held, moved the IF out of the band at slow transistors
+for a supply rise of less than 100 mV from 1.08 V. The README also gave the
+IF rows that the specification binds to the extracted oscillator as met,
+with the schematic ring's figures, although the extracted ring's search ends
+at word 0 at tt and ss_cold. Fix: the host searches again after every change
+of the supply, the 4 MHz bound is stated for the typical corner, and the two
+IF rows are given as failing on the extracted ring (Wiring of the drawn
+ring). The drift bench still holds no word at the slow or fast corners.

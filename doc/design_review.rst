@@ -116,17 +116,22 @@ Second review
        or land on the LO while ``done`` stays high.
      - serious
      - ``data_out`` is valid only while ``done`` is high, and the host pulses
-       ``rst_n`` after the supply has moved by 100 mV since the last search.
-       With the ring biased from the rppd replica the temperature term is
-       gone, but the supply term is four times that of the first ring. A
+       ``rst_n`` after every change of the supply: at the slow corner a rise
+       of less than 100 mV from 1.08 V moves the IF out of the band
+       (failing). With the ring biased from the rppd replica the
+       temperature term is gone at the typical corner, but the supply term
+       is four times that of the first ring. A
        ring that drifts less with the supply, or a search repeated by the
        logic, is still open.
      - ``make drift`` (``benches/drift.py``, tt process, schematic) held
        the word found at 0 C and 1.08 V and at 85 C and 1.32 V. The first
        ring moved 0.9 to 1.1 MHz/C and 31 to 43 MHz/V, the present one
-       (commit 9bf5640) -0.04 MHz/C and 151 to 159 MHz/V, so the IF stays in
-       band for a supply change of 101 mV (word found at 0 C and 1.08 V) and
-       119 mV (85 C and 1.32 V). Run; the host's rule is given under Operation.
+       (commit 9bf5640) -0.04 MHz/C and 151 to 159 MHz/V, so at the typical
+       corner the IF stays in band for a supply change of 101 mV (word found
+       at 0 C and 1.08 V) and 119 mV (85 C and 1.32 V), and the temperature
+       range of 0 to 85 C moves the LO by less than 4 MHz. The drift run
+       covers the typical corner only and holds no word at the slow or fast
+       corners. Run at tt; the host's rule is given under Operation.
    * - R2.2
      - Four first-order stages holding 45 dB at 50 MHz still have gain at
        the LO, and the LO ripple that reaches the detector shifts its output.

@@ -37,6 +37,7 @@ noise and error model's estimate, from block runs at each corner. Runs:
 - (m) `make zero_level ZERO_LEVEL_JOBS=2` at commit be46769 (estimate, five corners).
 - (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
 - (t) `.ci/run` on a clean clone of commit 81ed07b with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 7098 s of wall time.
+- (u) `signoff run signoff/oscillator.toml` at commit 007b54d (drawn and extracted oscillator, SIGNOFF PASS; `tuning` at tt, ss_cold and ff_hot).
 - (r) `make noise_check` at commit c29a8c9 (tt, transient with seeded noise against the '0' level estimate, design notes).
 
 `signoff/pending` holds every row and budget that is not met, with its best
@@ -49,9 +50,9 @@ figure.
 | decode at -30 dBm (`decode_strong`) | 1 | tt | 1 (step 174.7 mV; a second pair in the `reception` run) | p |
 | decode from reset (`decode_typical`) | 1 | tt | 1 (word 7) | p |
 | supply current | at most 350 uA | tt | 265.0 uA | p |
-| IF after calibration | 10 to 50 MHz | five corners | 31.6 (tt), 37.0 (ss_cold), 41.9 (ss_hot), 32.0 (ff_cold), 36.4 (ff_hot) MHz | p |
+| IF after calibration | 10 to 50 MHz | five corners | 31.6 (tt), 37.0 (ss_cold), 41.9 (ss_hot), 32.0 (ff_cold), 36.4 (ff_hot) MHz, schematic ring. On the drawn and extracted ring, which the specification names, failing: the search ends at word 0 with the IF at 69.7 MHz (tt) and 139.2 MHz (ss_cold) | p, u |
 | search settling | at most 10 us | five corners | 7.350 to 7.351 us | p |
-| IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds | p |
+| IF under mismatch, 20 seeds (`tuning_in_band_mismatch`) | 10 to 50 MHz | ss_cold, ss_hot | 20.8 to 36.4 MHz over the 40 seeds, schematic ring. On the drawn and extracted ring, which the specification names, failing: the search ends at word 0 with the IF at 69.7 MHz (tt) and 139.2 MHz (ss_cold), on the nominal ring, as no mismatch seed has run on the extracted cell | p, u |
 | tuning monotonic | 1 | five corners and 40 seeds | 1 at each | p |
 | largest step | at most 30 MHz | five corners | 15.9 (ss_cold) to 18.3 (ff_hot) MHz | p |
 | oscillator start-up | at most 250 ns | five corners | 18.7 (ff_cold) to 60.7 (ss_hot) ns; 86 to 122 ns at the loaded word in reception | p |
@@ -96,9 +97,9 @@ Frequencies of the ring at words 0 and 15, and where the search ends (p):
 | ss_hot | 382.5 MHz | 240.6 MHz | 0 | 1 | model: word 0, every trial failed |
 | ff_cold | 535.8 MHz | 368.8 MHz | 14 | 14 | none |
 | ff_hot | 530.1 MHz | 364.6 MHz | 14 | 14 | none |
-| tt, drawn and extracted (c) | 338.3 MHz | 258.8 MHz | | | |
-| ss_cold, drawn and extracted (c) | 268.8 MHz | 198.4 MHz | | | |
-| ff_hot, drawn and extracted (c) | 390.0 MHz | 305.7 MHz | | | |
+| tt, drawn and extracted (u) | 338.3 MHz | 258.8 MHz | 0 | not run | model: word 0, every trial failed |
+| ss_cold, drawn and extracted (u) | 268.8 MHz | 198.4 MHz | 0 | not run | model: word 0, every trial failed |
+| ff_hot, drawn and extracted (u) | 389.9 MHz | 305.7 MHz | 2 | not run | none |
 
 At ss_hot word 1 lies at the edge of the search's window: the model search
 on the stepped frequencies rejects it and the transistor calibration keeps
@@ -174,9 +175,11 @@ The word is set once, at reset, and the ring's frequency at a fixed word follows
 the supply. The drift run (`make drift`, tt process, schematic, commit 9bf5640)
 held the word found at 0 C and 1.08 V and the word found at 85 C and 1.32 V
 at the other conditions and measured -0.04 MHz/C and 151 to 159 MHz/V. The
-temperature range of 0 to 85 C moves the LO by less than 4 MHz, so a change
-of temperature alone needs no new search, but the host pulses `rst_n` again
-after the supply has moved by 100 mV since the last search.
+drift run covers the typical corner only, where a supply change of about
+100 mV keeps the IF in band. At the slow corner a rise of less than 100 mV
+from 1.08 V moves the IF out of the band (failing), so the host searches
+again, by pulsing `rst_n`, after every change of the supply. At the typical
+corner the temperature range of 0 to 85 C moves the LO by less than 4 MHz.
 
 | port | direction | function |
 |---|---|---|

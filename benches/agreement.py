@@ -32,10 +32,13 @@ LOW_DBM = -78.0
 # sheds with its 0.55 us time constant, so the threshold is read after 1.5 us. Each step is read
 # over the last four clock periods of its tone and must have settled within 1% before them. The
 # weak tone holds 3.0 us: at ss_hot its 24 mV step was still 0.25 mV from its final value 2.29 us
-# after it started, inside the read window of a 2.5 us tone. The strong tone's 1% bound is five
-# times wider, and it settled within 2.0 to 2.1 us at the other corners, so it holds 2.5 us.
+# after it started, inside the read window of a 2.5 us tone. The strong tone's 1% bound is four
+# times wider, and it settled within 2.1 us at tt, so it holds 2.5 us. Each tone has a copy of
+# the chain of its own, through the same idle, and the copies run side by side, so the bench
+# takes the weak tone's 4.5 us of wall time rather than 7 us for the two.
 IDLE_END = 1.5e-6
 DWELLS = {LOW_DBM: 3.0e-6, HIGH_DBM: 2.5e-6}
+TONES = {"low": LOW_DBM, "high": HIGH_DBM}
 THRESHOLD_TOLERANCE = 1e-3
 STEP_SHARE = 0.01
 STEP_FLOOR = 0.2e-3
@@ -135,7 +138,7 @@ def chain_deck(word, levels, vdd, name="agreement_chain", vectors="v(lo_ck) v(de
     word_cells = "\n".join(f"xword{bit} word{bit} {'vdd' if word >> bit & 1 else 0} vdd 0 sg13g2_buf_1"
                            for bit in range(BITS))
     word_wires = "\n".join(f"cw_word{bit} word{bit} 0 5f" for bit in range(BITS))
-    title = f"word {word}, tones at " + ", ".join(f"{dbm:g}" for dbm in levels) + " dbm"
+    title = f"word {word}, " + ", ".join(f"{dbm:g}" for dbm in levels) + " dbm"
     return DECK.format(
         title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         cells=tuning.STANDARD_CELLS, root=ROOT, word_cells=word_cells, word_wires=word_wires,
@@ -143,18 +146,19 @@ def chain_deck(word, levels, vdd, name="agreement_chain", vectors="v(lo_ck) v(de
         stop=tone_ends(levels)[-1] + 10e-9)
 
 
-def transistor_levels(folder, word, levels, vdd):
-    """LO frequency, start-up, threshold, steps and settling times of one staircase run."""
-    spice.run(chain_deck(word, levels, vdd), folder, "agreement_chain", ["agreement_chain.dat"])
-    wave = spice.read(folder / "agreement_chain.dat")
+def transistor_tone(folder, word, name, dbm, vdd):
+    """LO frequency, start-up, threshold, step and its settling time of the chain with one tone at DBM."""
+    title = f"agreement_{name}"
+    spice.run(chain_deck(word, [dbm], vdd, name=title), folder, title, [f"{title}.dat"])
+    wave = spice.read(folder / f"{title}.dat")
     time, lo = wave["time"], wave["v(lo_ck)"]
-    ends = tone_ends(levels)
+    ends = tone_ends([dbm])
     f_lo = frequency(time, lo, STARTUP_STOP, ends[-1], vdd / 2)
     startup = startup_time(time, lo, STARTUP_STOP, tail=STARTUP_TAIL)
     threshold, settled, steps, step_settled = staircase(
         time, wave["v(det)"], wave["v(ref)"], IDLE_END, ends, CLOCK_PERIOD,
         THRESHOLD_TOLERANCE, STEP_SHARE, STEP_FLOOR)
-    return f_lo, startup, threshold, settled, steps, step_settled
+    return f_lo, startup, threshold, settled, steps[0], step_settled[0]
 
 
 def model_chain(folder, frequencies):
@@ -167,9 +171,9 @@ def model_chain(folder, frequencies):
     return chain
 
 
-def model_levels(chain, f_lo, levels):
-    """Threshold and steps of the model's chain for tones at LEVELS with the LO at F_LO, in volts."""
-    return chain.threshold_v, [chain.step_v(dbm, f_lo) for dbm in levels]
+def model_levels(chain, f_los, levels):
+    """Threshold and steps of the model's chain for tones at LEVELS, each with the LO of its own run, in volts."""
+    return chain.threshold_v, [chain.step_v(dbm, f_lo) for dbm, f_lo in zip(levels, f_los)]
 
 
 def print_cpu():
@@ -180,22 +184,30 @@ def print_cpu():
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    levels = (LOW_DBM, HIGH_DBM)
+    levels = tuple(TONES.values())
 
     frequencies = tuning.word_frequencies(folder)
     word = search(frequencies)
-    # The model's block runs need only the frequencies, so they run beside the transistor run,
+    # The model's block runs need only the frequencies, so they run beside the two tones' runs,
     # each simulation with one thread in a folder of its own.
-    with ThreadPoolExecutor(max_workers=1) as side:
-        model_run = side.submit(model_chain, folder, frequencies)
+    with ThreadPoolExecutor(max_workers=1 + len(TONES)) as pool:
+        model_run = pool.submit(model_chain, folder, frequencies)
+        tones = [pool.submit(transistor_tone, folder, word, name, dbm, vdd) for name, dbm in TONES.items()]
         try:
-            f_lo, startup, threshold, settled, steps, step_settled = transistor_levels(folder, word, levels, vdd)
+            low, high = (tone.result() for tone in tones)
         except MeasureError as error:
             sys.exit(f"agreement: {error}")
 
+    # both copies run alike through the idle, so the threshold is read from the weak tone's
+    f_los = [low[0], high[0]]
+    startup = max(low[1], high[1])
+    threshold, settled = low[2], max(low[3], high[3])
+    steps, step_settled = [low[4], high[4]], [low[5], high[5]]
+
     print(f"word = {word}")
-    print(f"f_lo_mhz = {f_lo / 1e6:.3f}")
-    print(f"if_mhz = {if_hz(f_lo) / 1e6:.3f}")
+    print(f"f_lo_mhz = {f_los[0] / 1e6:.3f}")
+    print(f"f_lo_high_mhz = {f_los[1] / 1e6:.3f}")
+    print(f"if_mhz = {if_hz(f_los[0]) / 1e6:.3f}")
     print(f"startup_ns = {startup * 1e9:.2f}")
     print(f"chain_settle_us = {settled * 1e6:.3f}")
     print(f"threshold_mv = {threshold * 1e3:.2f}")
@@ -207,7 +219,7 @@ def main():
     sys.stdout.flush()
 
     try:
-        model_threshold, model_steps = model_levels(model_run.result(), f_lo, levels)
+        model_threshold, model_steps = model_levels(model_run.result(), f_los, levels)
         errors = [step_error_db(float(transistor), float(modelled)) for transistor, modelled in zip(steps, model_steps)]
     except (MeasureError, spice.SimulationError, EstimateError) as error:
         print_cpu()

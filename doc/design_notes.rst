@@ -1735,7 +1735,45 @@ the same figures (step_error_db 1.055) in 1020 s of wall time for 1134 s of
 CPU. With the change, the model bench by hand at tt with two mismatch
 samples read -72.81 and -73.84 dBm, as samples 1 and 2 of the clean-clone
 run did, and on a copy with the planted stage 1 pole capacitor it read
--45.66 dBm at ff_hot. A whole ``.ci/run`` with these changes has not run.
+-45.66 dBm at ff_hot. The clean-clone ``.ci/run`` of commit 7d401ee (run
+(v) of the README), with these changes, exited 0 in 6382 s.
+
+The run behind the landing of commit 7d401ee passed the 120 minutes inside
+the receiver's sign-off and was stopped. In run (v) the receiver's rows took
+5862 s and its faults 505 s, for about 42,000 s of CPU on 8 cores, so the
+total CPU sets the wall time, and a machine about 13% slower than this one
+does not land. The rows' part again ended on the five agreement runs, which
+started 4259 to 4366 s into it and took 1283 to 1524 s each, the last 1250 s
+or so with only them running and three cores idle. Fix: the agreement bench
+runs its two tones in two copies of the chain side by side, each from the
+same operating point and through the same 1.5 us idle, so its transistor
+side takes the weak tone's 4.5 us of wall time in place of 7 us, for 1.5 us
+more of CPU. The model's step for each tone now takes that copy's LO. The
+total CPU is not cut, so the wall time still rests on it (pending list,
+``cpu_budget``).
+
+Two solver settings were tried on copies and dropped. KLU in place of
+Sparse took 43.6 to 44.6 s of CPU against 46.2 to 49.5 s on a 0.5 us copy of
+the tuning deck at tt (three runs of each, side by side), with the same
+10,419 time points and 44,472 against 44,447 Newton iterations. But ngspice
+runs no ``.noise`` with KLU, the calibration bench at tt took 1951 s of CPU
+with it against 1343 s in run (v) (same figures, on a machine no more loaded
+than in CI), and it changed the numerical content of the ring-running chain:
+the agreement's weak tone at tt read det - ref up to 0.8 mV away from the
+Sparse run, and was still 0.42 mV from its final value inside its read
+window, against a bound of 0.41 mV. Trapezoidal integration gained nothing
+on the present ring: with it the tuning bench's mismatch samples at tt took
+147 to 183 s and the agreement bench 1708 s, against 75 to 128 s (samples
+at ss_cold and ss_hot) and 1530 s in run (v), on a machine loaded as in CI.
+
+The agreement bench with its tones side by side, by hand at tt (run (w) of
+the README, nothing else running): word 7, IF 31.567 MHz, threshold
+46.73 mV, -78 dBm step 40.409 mV (settled 2.156 us after the tone began)
+against the model's 45.881 mV, -50 dBm step 171.44 mV (settled 2.078 us)
+against 187.46 mV, step_error_db 1.103, in 648 s of wall time for 1243 s of
+CPU. Run (v) read the same weak step and threshold, 172.02 mV at -50 dBm
+from the end of the weak tone, and 1.104 dB. A whole ``.ci/run`` with the
+change has not run at this commit.
 
 Operating rules and rows stated beyond their runs
 -------------------------------------------------

@@ -38,6 +38,8 @@ noise and error model's estimate, from block runs at each corner. Runs:
 - (n) `signoff sim signoff/gotif.toml if_response --corner X` at commit 27c7e4f, 10 mismatch samples at each of the five corners.
 - (t) `.ci/run` on a clean clone of commit 81ed07b with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 7098 s of wall time.
 - (u) `signoff run signoff/oscillator.toml` at commit 007b54d (drawn and extracted oscillator, SIGNOFF PASS; `tuning` at tt, ss_cold and ff_hot).
+- (v) `.ci/run` on a clean clone of commit 7d401ee with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 6382 s of wall time.
+- (w) `signoff sim signoff/gotif.toml agreement --corner tt` with the code of commit 446cd8f (the two tones side by side).
 - (r) `make noise_check` at commit c29a8c9 (tt, transient with seeded noise against the '0' level estimate, design notes).
 
 `signoff/pending` holds every row and budget that is not met, with its best
@@ -112,44 +114,42 @@ After `done`, calibration at tt (p) measured 265.0 uA: bias 5.37 uA, mixer
 draws 5.6 to 9.7 uA while the search runs. At ff_hot the receiver draws
 365.0 uA, over the 350 uA that the specification sets at tt.
 
-CPU time of one run of each bench inside `.ci/run` (t), in seconds, with
+CPU time of one run of each bench inside `.ci/run` (v), in seconds, with
 eight or more simulations sharing the 8 cores and the oscillator's own
-sign-off beside them for its first 11 minutes:
+sign-off beside them for its first minutes:
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| receiver | 3502 | | | | |
-| reception, with the project rows' second pair at tt, ss_cold and ss_hot | 4593 | 4119 | 3935 | 3044 | 2667 |
-| calibration | 1749 | 1543 | 1423 | 1940 | 1713 |
-| tuning | 138 | 117 | 108 | 150 | 143 |
-| tuning, each mismatch sample | | 77 to 96 | 72 to 96 | | |
-| prescaler | 21 | 18 | 22 | 29 | 26 |
-| model | 245 | 237 | 222 | 284 | 261 |
-| model, each mismatch sample | 205 to 239 | | | | |
-| agreement | 1329 | 1182 | 1084 | 1472 | 1373 |
+| receiver | 2806 | | | | |
+| reception, with the project rows' second pair at tt, ss_cold and ss_hot | 4328 | 3779 | 3455 | 2366 | 2122 |
+| calibration | 1343 | 1180 | 1214 | 1828 | 1939 |
+| tuning | 107 | 96 | 94 | 152 | 129 |
+| tuning, each mismatch sample | | 85 to 128 | 75 to 112 | | |
+| prescaler | 46 | 35 | 23 | 33 | 31 |
+| model | 279 | 257 | 247 | 312 | 283 |
+| model, each mismatch sample | 213 to 236 | | | | |
+| agreement | 1530 | 1340 | 1353 | 1605 | 1572 |
 
-The model bench keeps within the 5 minutes of CPU a corner and seed that
-the CPU budget gives it. The agreement bench takes 2.3 to 3.1 times its 8
-minutes: its transistor side alone is the stepping run and 7 us of the
-ring-running chain at about 130 s a simulated microsecond (pending list,
-`cpu_budget`). Run (t) took 7098 s of wall time: the signoff run of the
-receiver 6256 s for its rows and 822 s for its three faults. The agreement
-runs start last, as their row comes last in the specification's order, and
-set the end of the rows' part; the model fault's five corners ran two at a
-time and set the faults' part. Since run (t) the model bench runs the
+The benches held about 42,000 s of CPU, so on 8 cores the total sets the
+wall time: run (v) took 6382 s, 5862 s of it for the receiver's rows and
+505 s for its three faults, and the run behind that commit's landing passed
+the 120 minutes that a landing allows (pending list, `cpu_budget`). The
+agreement runs start last and ended run (v) with three cores idle for about
+1250 s, so the agreement bench now runs its two tones in two copies of the
+chain side by side, and its transistor side takes 4.5 us of wall time in
+place of 7 us, for 1.5 us more of CPU. It ran by hand at tt (w). A whole
+`.ci/run` with it has not run at this commit. The model bench runs the
 ring's two simulations (stepping, then the LO at the IF output) beside its
-block runs, and the agreement bench runs the model's block runs beside its
-transistor run, each simulation with one thread in a folder of its own, so
-both take less wall time than CPU; by hand at tt, the model took 210 s of
-wall time for 316 s of CPU with CI's run beside it. A whole `.ci/run` has
-not run with that change. The runs of the
-project rows `decode_strong` and `decode_weak` are second pairs inside the
+block runs, and the
+agreement bench runs the model's block runs beside its transistor runs, each
+simulation with one thread in a folder of its own. The runs of the project
+rows `decode_strong` and `decode_weak` are second pairs inside the
 `reception` runs. Each bench's time-out (`minutes`) is at least 2.5 times
 its largest CPU inside `.ci/run` (t), so that a machine twice as slow still
 finishes: receiver 150, reception 195, calibration 85, agreement 65, model
-20, tuning 7 and prescaler 2 minutes. On 2 cores the
-whole `.ci/run` would take about four times as long, past the 120 minutes
-that a landing allows. The crossing runs are recorded in the crossing runs
+20, tuning 7 and prescaler 2 minutes. On 2 cores the whole `.ci/run` would
+take about four times as long, past the 120 minutes that a landing allows.
+The crossing runs are recorded in the crossing runs
 document, and the layout is shown in `doc/plots/oscillator_layout.png`.
 
 ## Operation
@@ -210,7 +210,7 @@ crossings of the specified ranges, outside CI.
 | tuning | command | power-up runs of 300 ns at words 0 and 15 (word 15 at the corners only, not for mismatch samples), one run stepping the 16 words, the search by the logic model | startup_ns, monotonic, max_step_mhz, f_word0_mhz, f_word8_mhz, f_word15_mhz, if_mhz |
 | if_response | deck | IF amplifier driven by the mixer and loaded by the detector, AC gain and the offset loop's loop gain in the receive and acquisition modes, with 10 mismatch samples at ss_cold and ss_hot | gain_min_db, gain_mid_db, gain_lo_db, phase_margin_deg, fast_phase_margin_deg, residual_mv, loop_range_use, threshold_mv |
 | model | command | the stepping run and search; `.noise` of the mixer with one switch on and of the chain with both LO gates on, folded from both sidebands and 3LO ± IF; AC of match, mixer and IF amplifier; a stepped-tone transient of the IF chain for its limiting; a 0.45 us transient of the chain with the ring, from its operating point, for the LO at the IF output; the detector's DC transfer and low-pass; comparator noise; offsets over seeds 101 to 110 at a corner or the sample's own under mismatch; then the model's equations | sensitivity_dbm (worst over IFs of 10 to 50 MHz on both sides of 408 MHz), worst_if_mhz, calibrated_if_mhz, calibrated_sensitivity_dbm, and each term of the '0' level |
-| agreement | command | the stepping run and search, then the chain with the ring at that word from its operating point (LO gates and ring stage 1 held by `.ic` and released at 0), idle to 1.5 us, -78 dBm to 4.5 us and -50 dBm to 7.0 us at 408 MHz through the match; the model's block runs at the same corner beside it, less its offset runs | threshold_mv (ring running), step_low_mv, step_high_mv, their settling times, model_threshold_mv, model_step_low_mv, model_step_high_mv, step_error_db (the larger of the two step errors in dB) |
+| agreement | command | the stepping run and search, then two copies of the chain side by side, each with the ring at that word from its operating point (LO gates and ring stage 1 held by `.ic` and released at 0) and idle to 1.5 us, one with -78 dBm to 4.5 us and the other with -50 dBm to 4.0 us at 408 MHz through the match; the model's block runs at the same corner beside them, less its offset runs | threshold_mv (ring running, weak tone's copy), f_lo_mhz and f_lo_high_mhz (each copy's LO, which the model's step at that level takes), step_low_mv, step_high_mv, their settling times, model_threshold_mv, model_step_low_mv, model_step_high_mv, step_error_db (the larger of the two step errors in dB) |
 | zero_level | script, `make zero_level`, five corners, outside CI | `.noise` of the mixer with one switch on and of the chain, folded by hand, the detector's DC transfer, and the threshold and comparator offset over mismatch seeds 101 to 110 | each term of the '0' level budget and its margin, as an estimate |
 | noise_check | script, `make noise_check`, tt, outside CI | the chain with the ring running at word 7 from power-up to 10 us, with seeded `trrandom` sources sized from the `.noise` runs of zero_level (seeds 11 and 12) and with them at zero | noise-only shift and sigma0 of det - ref from the transient beside the estimate's, and their ratios |
 | logic | command, no corners | self-checking bench and reset test of the calibration logic in Icarus | failures, unknown_outputs |

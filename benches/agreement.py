@@ -3,6 +3,7 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -146,6 +147,15 @@ def chain_deck(word, levels, vdd, name="agreement_chain", vectors="v(lo_ck) v(de
         stop=tone_ends(levels)[-1] + 10e-9)
 
 
+class Tone(NamedTuple):
+    f_lo: float
+    startup: float
+    threshold: float
+    settled: float
+    step: float
+    step_settled: float
+
+
 def transistor_tone(folder, word, name, dbm, vdd):
     """LO frequency, start-up, threshold, step and its settling time of the chain with one tone at DBM."""
     title = f"agreement_{name}"
@@ -158,7 +168,7 @@ def transistor_tone(folder, word, name, dbm, vdd):
     threshold, settled, steps, step_settled = staircase(
         time, wave["v(det)"], wave["v(ref)"], IDLE_END, ends, CLOCK_PERIOD,
         THRESHOLD_TOLERANCE, STEP_SHARE, STEP_FLOOR)
-    return f_lo, startup, threshold, settled, steps[0], step_settled[0]
+    return Tone(f_lo, startup, threshold, settled, steps[0], step_settled[0])
 
 
 def model_chain(folder, frequencies):
@@ -199,10 +209,10 @@ def main():
             sys.exit(f"agreement: {error}")
 
     # both copies run alike through the idle, so the threshold is read from the weak tone's
-    f_los = [low[0], high[0]]
-    startup = max(low[1], high[1])
-    threshold, settled = low[2], max(low[3], high[3])
-    steps, step_settled = [low[4], high[4]], [low[5], high[5]]
+    f_los = [low.f_lo, high.f_lo]
+    startup = max(low.startup, high.startup)
+    threshold, settled = low.threshold, max(low.settled, high.settled)
+    steps, step_settled = [low.step, high.step], [low.step_settled, high.step_settled]
 
     print(f"word = {word}")
     print(f"f_lo_mhz = {f_los[0] / 1e6:.3f}")

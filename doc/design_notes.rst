@@ -1767,7 +1767,7 @@ on the present ring: with it the tuning bench's mismatch samples at tt took
 at ss_cold and ss_hot) and 1530 s in run (v), on a machine loaded as in CI.
 
 The agreement bench with its tones side by side, by hand at tt (run (w) of
-the README, nothing else running): word 7, IF 31.567 MHz, threshold
+the README, schematic, nothing else running): word 7, IF 31.567 MHz, threshold
 46.73 mV, -78 dBm step 40.409 mV (settled 2.156 us after the tone began)
 against the model's 45.881 mV, -50 dBm step 171.44 mV (settled 2.078 us)
 against 187.46 mV, step_error_db 1.103, in 648 s of wall time for 1243 s of

@@ -39,7 +39,7 @@ noise and error model's estimate, from block runs at each corner. Runs:
 - (t) `.ci/run` on a clean clone of commit 81ed07b with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 7098 s of wall time.
 - (u) `signoff run signoff/oscillator.toml` at commit 007b54d (drawn and extracted oscillator, SIGNOFF PASS; `tuning` at tt, ss_cold and ff_hot).
 - (v) `.ci/run` on a clean clone of commit 7d401ee with an empty HOME: exit 0, SIGNOFF OPEN for the receiver with only the rows of the pending list failing, and SIGNOFF PASS for the drawn oscillator, in 6382 s of wall time.
-- (w) `signoff sim signoff/gotif.toml agreement --corner tt` with the code of commit 446cd8f (the two tones side by side).
+- (w) `signoff sim signoff/gotif.toml agreement --corner tt` with the code of commit 446cd8f (schematic, the two tones side by side).
 - (r) `make noise_check` at commit c29a8c9 (tt, transient with seeded noise against the '0' level estimate, design notes).
 
 `signoff/pending` holds every row and budget that is not met, with its best
